@@ -1,0 +1,27 @@
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pistune import bench, measure, trim
+from pistune.tester import Tester
+
+EARLY = (20e-9, 70e-9)
+LATE = (350e-9, 400e-9)
+
+
+def run():
+    result = bench.trimmed()
+    tester = Tester()
+
+    # the 27 C codes at this run's temperature
+    resonance = trim.characterize(tester, result.fcode, result.qcode)
+    time, voltage = tester.step(result.fcode, result.qcode, stop=LATE[1] + 1e-9)
+
+    bench.figure("q", resonance.q, 2)
+    bench.figure("f0_shift_pct", 100 * (resonance.f0 / result.f0 - 1), 2)
+    bench.figure("ring_decay_db", measure.envelope_fall_db(time, voltage, EARLY, LATE), 1)
+
+
+bench.main(run)

@@ -1,0 +1,12 @@
+* pistune macro: trimmed 200 MHz inverter rm-c bandpass
+
+.subckt pistune vdd vss vref inp inn voutp voutn
++ fcode5 fcode4 fcode3 fcode2 fcode1 fcode0 qcode4 qcode3 qcode2 qcode1 qcode0
+
+xcore inp inn outp outn vcn vcp vq vdd vss biquad
+xfdac fcode5 fcode4 fcode3 fcode2 fcode1 fcode0 vcn vcp vdd vss freq_dac
+xqdac qcode4 qcode3 qcode2 qcode1 qcode0 qset vdd vss q_dac
+xrail vref qset fb fb gtap gtap vq ibuf vdd vss q_rail
+xbuf outp outn voutp voutn ibuf vdd vss out_buffer
+
+.ends pistune

@@ -1,0 +1,73 @@
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _record(time, voltage, points=8):
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or time.shape != voltage.shape or len(time) < points:
+        raise MeasureError(f"a record needs two equal arrays of at least {points} points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise MeasureError("record contains NaN or inf")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must be strictly increasing")
+    return time, voltage
+
+
+def _window(time, voltage, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"fewer than 8 points between {start:.3g} s and {stop:.3g} s")
+    return time[inside], voltage[inside]
+
+
+def tone_amplitudes(time, voltage, freqs, start, stop):
+    """Peak amplitude of each tone over a window, by a least-squares fit of sines, cosines and an offset."""
+    time, voltage = _window(*_record(time, voltage), start, stop)
+    columns = [np.ones_like(time)]
+    for freq in freqs:
+        columns += [np.sin(2 * math.pi * freq * time), np.cos(2 * math.pi * freq * time)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), voltage, rcond=None)
+    return [float(math.hypot(fit[1 + 2 * index], fit[2 + 2 * index])) for index in range(len(freqs))]
+
+
+def settle_time(time, voltage, target, tolerance):
+    """First time from which the record stays within tolerance of target; a record that never
+    arrives, or leaves again by its end, is an error."""
+    time, voltage = _record(time, voltage, points=2)
+    outside = np.flatnonzero(np.abs(voltage - target) > tolerance)
+    if len(outside) == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError(f"never settles within {tolerance:.3g} of {target:.4g} "
+                           f"(ends at {voltage[-1]:.4g})")
+    return float(time[last + 1])
+
+
+def envelope_fall_db(time, voltage, early, late):
+    """Fall of the ringing envelope, in dB, between two windows after a step. The settled level
+    is the mean of the late window."""
+    time, voltage = _record(time, voltage)
+    _, early_part = _window(time, voltage, *early)
+    _, late_part = _window(time, voltage, *late)
+    settled = float(np.mean(late_part))
+    early_peak = float(np.max(np.abs(early_part - settled)))
+    late_peak = float(np.max(np.abs(late_part - settled)))
+    if early_peak == 0:
+        raise MeasureError("no ringing in the early window")
+    return 20 * math.log10(early_peak / max(late_peak, early_peak * 1e-6))
+
+
+def level_at_im3(tone, im3, target_dbc=-40.0):
+    """Output tone amplitude at which third-order products sit at target_dbc, from one measurement
+    in the weakly nonlinear region, where IM3 rises 2 dB for each dB of tone."""
+    if tone <= 0 or im3 <= 0:
+        raise MeasureError("tone and IM3 amplitudes must be positive")
+    dbc = 20 * math.log10(im3 / tone)
+    return tone * 10 ** ((target_dbc - dbc) / 40)

@@ -1,0 +1,187 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "netlist" / "pistune.spice"
+
+FCODE_BITS = 6
+QCODE_BITS = 5
+VREF = 0.9
+SOURCE_OHMS = 50
+LOAD_FARADS = 1e-12
+LOAD_OHMS = 2e3
+EDGE = 0.1e-9
+STEP_VOLTS = 1e-3
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
+                   r"timestep too small|unable to open input file|undefined parameter|"
+                   r"unknown subckt|too (few|many) parameters", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def _bits(code, count, level):
+    return [level * ((code >> bit) & 1) for bit in reversed(range(count))]
+
+
+def _environment(folder):
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi '{path}'" for path in sorted((pdk_root / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+
+
+def _stack(name, node, specs):
+    specs = [specs] if isinstance(specs, str) else list(specs)
+    nodes = [f"{node}{index}" for index in range(1, len(specs))] + [node]
+    below = "0"
+    lines = []
+    for index, (spec, above) in enumerate(zip(specs, nodes)):
+        lines.append(f"{name}{index if index else ''} {above} {below} {spec}")
+        below = above
+    return lines
+
+
+def top_instances():
+    """The instance lines of the top level, joined across continuations, with the port names of
+    the pistune subcircuit."""
+    text = re.sub(r"\n\+", " ", TOP.read_text())
+    body = text.split(".subckt pistune", 1)[1].split(".ends", 1)[0]
+    ports = body.splitlines()[0].split()
+    return ports, [line.split() for line in body.splitlines()[1:] if line.lower().startswith("x")]
+
+
+def _split_top():
+    """The top level inlined as xdut_NAME instances, each block on its own supply net vdd_NAME fed
+    through a zero-volt ammeter vblock_NAME. Bench nets keep the top level's port names, vss is 0."""
+    ports, instances = top_instances()
+    lines = []
+    for words in instances:
+        name = words[0][1:]
+        nodes = [f"vdd_{name}" if node == "vdd" else "0" if node == "vss" else
+                 node if node in ports else f"xdut.{node}" for node in words[1:-1]]
+        lines.append(f"vblock_{name} vdd vdd_{name} 0")
+        lines.append(f"xdut_{name} {' '.join(nodes)} {words[-1]}")
+    return lines
+
+
+class Tester:
+    """Drives the macro in ngspice as a production tester would: 50 ohm sources, static code pins
+    and the mixer load. Each call is a fresh ngspice run on the same circuit, so a mismatch draw
+    made from the header's seed is the same in every run."""
+
+    def __init__(self, temp=None, folder=None, header=None, netlist=None, vdd=None):
+        self.header = Path(header or os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
+        self.vdd = float(vdd if vdd is not None else os.environ.get("SIGNOFF_VDD", "1.2"))
+        self.temp = temp
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / "tester"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.environment = _environment(self.folder)
+        self.runs = 0
+
+    # circuit
+    def circuit(self, fcode, qcode, supply=None, inputs=None, ramp=None, split=False):
+        """The macro with its sources and load. supply and inputs are source specifications (an
+        input may be a list, stacked in series); with ramp (seconds) the supply, reference and code
+        pins rise together from 0. With split, the top level is written out with an ammeter in
+        each block's supply."""
+        if not (0 <= fcode < 2 ** FCODE_BITS and 0 <= qcode < 2 ** QCODE_BITS):
+            raise ValueError(f"code out of range: fcode {fcode}, qcode {qcode}")
+        supply = supply or f"dc {self.vdd}"
+        if ramp:
+            supply = f"pwl(0 0 {ramp} {self.vdd}) dc {self.vdd}"
+        plus, minus = inputs or ("dc 0 ac 0.5", "dc 0 ac 0.5 180")
+        level = self.vdd
+        pins = [f"fcode{bit}" for bit in reversed(range(FCODE_BITS))]
+        pins += [f"qcode{bit}" for bit in reversed(range(QCODE_BITS))]
+        values = _bits(fcode, FCODE_BITS, level) + _bits(qcode, QCODE_BITS, level)
+
+        lines = [f".include {self.header}"]
+        if self.temp is not None:
+            lines.append(f".temp {self.temp}")
+        lines += [f".include {self.netlist}", f".include {TOP}",
+                  ".options method=gear reltol=1e-4",
+                  f"vsupply vdd 0 {supply}",
+                  f"vreference refsource 0 {self._level(VREF, ramp)}",
+                  f"rreference refsource vref {SOURCE_OHMS}",
+                  *_stack("vinp", "inpsource", plus),
+                  *_stack("vinn", "innsource", minus),
+                  f"rinp inpsource inp {SOURCE_OHMS}",
+                  f"rinn innsource inn {SOURCE_OHMS}"]
+        for pin, value in zip(pins, values):
+            lines.append(f"v{pin} {pin}source 0 {self._level(value, ramp)}")
+            lines.append(f"r{pin} {pin}source {pin} {SOURCE_OHMS}")
+        if split:
+            lines += _split_top()
+        else:
+            lines.append(f"xdut vdd 0 vref inp inn voutp voutn {' '.join(pins)} pistune")
+        lines += [f"cloadp voutp 0 {LOAD_FARADS}",
+                  f"cloadn voutn 0 {LOAD_FARADS}",
+                  f"rload voutp voutn {LOAD_OHMS}"]
+        return "\n".join(lines)
+
+    @staticmethod
+    def _level(value, ramp):
+        if ramp and value:
+            return f"pwl(0 0 {ramp} {value}) dc {value}"
+        return f"dc {value}"
+
+    def run(self, name, body, control):
+        """Runs one deck and returns ngspice's output; any error is raised."""
+        self.runs += 1
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"* pistune {name}\n{body}\n.control\n{control}\n.endc\n.end\n")
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
+                                    capture_output=True, text=True, timeout=1800)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{deck} timed out") from error
+        output = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(output)
+        found = ERROR.search(output)
+        if result.returncode != 0 or found:
+            reason = found.group(0).strip() if found else f"exit {result.returncode}"
+            raise SimulationError(f"{deck}: {reason}")
+        return output
+
+    def table(self, path, columns):
+        data = np.loadtxt(self.folder / path, ndmin=2)
+        if data.shape[1] < columns:
+            raise SimulationError(f"{path} holds {data.shape[1]} columns, {columns} expected")
+        return data
+
+    # tester calls
+    def response(self, fcode, qcode, freqs):
+        freqs = np.asarray(freqs, dtype=float)
+        ratios = freqs[1:] / freqs[:-1]
+        if np.allclose(ratios, ratios[0], rtol=1e-6):
+            per_decade = round((len(freqs) - 1) / math.log10(freqs[-1] / freqs[0]))
+            sweep = f"ac dec {per_decade} {freqs[0]:.6g} {freqs[-1] * 1.0001:.6g}"
+        else:
+            sweep = f"ac lin {len(freqs)} {freqs[0]:.9g} {freqs[-1]:.9g}"
+        self.run("ac", self.circuit(fcode, qcode),
+                 f"{sweep}\nlet h = v(voutp) - v(voutn)\nwrdata ac.txt h")
+        data = self.table("ac.txt", 3)
+        h = data[:, 1] + 1j * data[:, 2]
+        return np.interp(freqs, data[:, 0], h.real) + 1j * np.interp(freqs, data[:, 0], h.imag)
+
+    def step(self, fcode, qcode, stop=150e-9, delay=20e-9):
+        """Differential output after a 1 mV differential input step, from the settled state."""
+        half = STEP_VOLTS / 2
+        inputs = (f"pwl(0 0 {delay} 0 {delay + EDGE} {half}) dc 0",
+                  f"pwl(0 0 {delay} 0 {delay + EDGE} {-half}) dc 0")
+        self.run("step", self.circuit(fcode, qcode, inputs=inputs),
+                 f"save voutp voutn\ntran 50p {stop + delay} 0 50p\n"
+                 f"linearize v(voutp) v(voutn)\nlet d = v(voutp) - v(voutn)\nwrdata step.txt d")
+        data = self.table("step.txt", 2)
+        after = data[:, 0] >= delay + 2 * EDGE
+        return data[after, 0] - delay, data[after, 1]

@@ -1,0 +1,62 @@
+import math
+
+import numpy as np
+import pytest
+
+from pistune import measure
+
+TIME = np.arange(0, 400e-9, 50e-12)
+
+
+def test_tones_known_amplitudes():
+    wave = 0.3 * np.sin(2 * math.pi * 100e6 * TIME) + 0.02 * np.cos(2 * math.pi * 400e6 * TIME + 1) + 0.5
+    low, middle, high = measure.tone_amplitudes(TIME, wave, [100e6, 200e6, 400e6], 100e-9, 300e-9)
+    assert low == pytest.approx(0.3, rel=1e-3)
+    assert middle == pytest.approx(0, abs=1e-6)
+    assert high == pytest.approx(0.02, rel=1e-3)
+
+
+def test_tones_garbled():
+    wave = np.sin(TIME)
+    wave[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitudes(TIME, wave, [1e8], 0, 3e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitudes(TIME, wave[:-1], [1e8], 0, 3e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitudes(TIME, np.sin(TIME), [1e8], 1e-6, 2e-6)
+
+
+def test_settle_rising_and_falling():
+    rising = 1 - np.exp(-TIME / 20e-9)
+    falling = 1 + np.exp(-TIME / 40e-9)
+    # exp(-t/tau) = 0.01 at t = 4.6 tau
+    assert measure.settle_time(TIME, rising, 1.0, 0.01) == pytest.approx(92.1e-9, abs=0.1e-9)
+    assert measure.settle_time(TIME, falling, 1.0, 0.01) == pytest.approx(184.2e-9, abs=0.1e-9)
+
+
+def test_settle_never_arrives():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(TIME, 0.5 * (1 - np.exp(-TIME / 20e-9)), 1.0, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(TIME, np.full(1, 1.0), 1.0, 0.01)
+
+
+def test_envelope_fall_known_decay():
+    # the window peaks sit 330 ns apart
+    ringing = np.exp(-TIME / 100e-9) * np.sin(2 * math.pi * 200e6 * TIME)
+    fall = measure.envelope_fall_db(TIME, ringing, (20e-9, 70e-9), (350e-9, 399e-9))
+    assert fall == pytest.approx(20 * math.log10(math.e) * 330e-9 / 100e-9, abs=0.3)
+
+
+def test_envelope_growing_is_negative():
+    growing = np.exp(TIME / 100e-9) * np.sin(2 * math.pi * 200e6 * TIME)
+    assert measure.envelope_fall_db(TIME, growing, (20e-9, 70e-9), (350e-9, 399e-9)) < -20
+
+
+def test_level_at_im3():
+    # IM3 at -30 dBc: 5 dB less tone brings it to -40 dBc
+    assert measure.level_at_im3(0.1, 0.1 * 10 ** (-30 / 20)) == pytest.approx(0.1 * 10 ** (-5 / 20))
+    assert measure.level_at_im3(0.1, 0.1 * 10 ** (-50 / 20)) == pytest.approx(0.1 * 10 ** (5 / 20))
+    with pytest.raises(measure.MeasureError):
+        measure.level_at_im3(0.1, 0.0)
