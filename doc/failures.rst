@@ -116,3 +116,15 @@ Q = 10 unreachable at ss
    At ss 1.08 V, 27 C, 1/Q stays above about 0.33 even with INV5's PMOS off,
    because gm4 falls with the other conductances while ω0·Co does not. Not
    fixed in the first cut.
+
+Feedback PMOS carries little of gf
+   At typical, with the codes trimmed, MPF conducts 1.4 uS against 32 uS in
+   MNF and 10 uS in the floor resistor. Its bulk sits at vdd while its source
+   is near 0.5 V, so body effect raises its threshold to about the trip point,
+   and V_CP cannot go below vss. Not changed in the first cut.
+
+Dynamic range of 13 dB
+   The dr bench gives 4.3 mV rms of in-band output noise and IM3 near -20 dBc
+   at 19 mV rms per tone. Cause: a passband gain of about 48 dB, set by
+   u times Q, amplifies the core's own noise, and the cancelled conductances
+   depend on the signal level. Not fixed in the first cut.
