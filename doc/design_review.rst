@@ -27,7 +27,7 @@ Findings
      - serious
      - The f0 string hangs from a replica of the feedback NMOS at a replica
        of the core trip point, so code 0 leaves it at threshold. The spread
-       at one code is still 2.8 (budget 1.75), so this stays open.
+       at one code is still 2.4 to 2.9 (budget 1.75), so this stays open.
      - First-cut sweep below; rows f0_step, f0_monotonic, f0
    * - R2
      - The transconductance of the inverters may move 2.5 to 5 times over
@@ -76,8 +76,8 @@ Findings
    * - R8
      - A fixed fraction of vdd cannot reach the needed negative g_d' at ss.
      - serious
-     - Replica-set Q ratio. At ss the core's own 1/Q floor is about 0.33, so
-       Q = 10 is not reachable there. Open.
+     - Replica-set Q ratio. At ss 1/Q stays at 0.34 or above over the whole
+       Q code range, so Q = 10 is not reachable there. Open.
      - First-cut measurement below; row q
    * - R9
      - The rail amplifier's NMOS pair has no input range at the top setpoint

@@ -3,7 +3,9 @@ Design failures
 
 Each failure met during design is kept here with its cause and its fix. Figures
 come from ngspice runs of the schematic at the typical corner unless a corner is
-named.
+named. Most were made with exploratory decks while a block was designed, not by
+the sign-off benches; the open failures at the end quote the sign-off run named
+in the README and the first-cut sweeps of the design review.
 
 Biquad core
 -----------
@@ -106,16 +108,16 @@ Open failures
 -------------
 
 f0 spread over corners
-   At one code, f0 at ss 1.08 V against ff 1.32 V (27 C) differs by about 2.8,
-   against a budget of 1.75. ss reaches only about 166 MHz at code 63, and ff
-   gives about 206 MHz at code 0. Cause: INV1's gm at its trip point changes
-   from 2.38 mS at ss to 6.95 mS at ff, and the capacitors move with it. Not
-   fixed in the first cut.
+   At one code, f0 at ss 1.08 V against ff 1.32 V (27 C) differs by 2.4 to
+   2.9, against a budget of 1.75. ss reaches only 195.6 MHz at code 63, and
+   ff gives 236.9 MHz at code 0 (first-cut sweep). Cause: INV1's gm at its
+   trip point changes from 2.36 mS at ss to 6.88 mS at ff, and the
+   capacitors move with it. Not fixed in the first cut.
 
 Q = 10 unreachable at ss
-   At ss 1.08 V, 27 C, 1/Q stays above about 0.33 even with INV5's PMOS off,
-   because gm4 falls with the other conductances while ω0·Co does not. Not
-   fixed in the first cut.
+   At ss 1.08 V, 27 C, 1/Q stays at 0.34 or above over the whole Q code
+   range (first-cut sweep), because gm4 falls with the other conductances
+   while w0 Co does not. Not fixed in the first cut.
 
 Feedback PMOS carries little of gf
    At typical, with the codes trimmed, MPF conducts 1.4 uS against 32 uS in
