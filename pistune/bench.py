@@ -1,6 +1,4 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -20,7 +18,7 @@ def figure(name, value, digits=3):
 
 def trimmed():
     """Trims at 27 C in a tester of its own, as every bench that needs codes must."""
-    tester = Tester(temp=TRIM_TEMP, folder=Path(os.environ.get("SIGNOFF_DIR", ".")) / "trim")
+    tester = Tester(temp=TRIM_TEMP, name="trim")
     return trim.trim(tester)
 
 

@@ -78,12 +78,12 @@ class Tester:
     and the mixer load. Each call is a fresh ngspice run on the same circuit, so a mismatch draw
     made from the header's seed is the same in every run."""
 
-    def __init__(self, temp=None, folder=None, header=None, netlist=None, vdd=None):
+    def __init__(self, temp=None, folder=None, header=None, netlist=None, vdd=None, name="tester"):
         self.header = Path(header or os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
         self.vdd = float(vdd if vdd is not None else os.environ.get("SIGNOFF_VDD", "1.2"))
         self.temp = temp
-        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / "tester"
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / name
         self.folder.mkdir(parents=True, exist_ok=True)
         self.environment = _environment(self.folder)
         self.runs = 0
