@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `signoff run signoff/pistune.toml` in `.ci/run` on a clean clone of commit 6ce8fa1, on the schematic with all five blocks as transistors. Nothing here comes from the model or an extracted layout. The verdict is SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`.
+From `signoff run signoff/pistune.toml` in `.ci/run` on a clean clone of commit c389488, on the schematic with all five blocks as transistors. Nothing here comes from the model or an extracted layout. The verdict is SIGNOFF OPEN: every row that is not met is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ It prints one line per pass and then the trimmed figures (`f0_mhz`, `q`, `f0_cod
 
     make test signoff
 
-`.ci/run` installs what it uses and runs both. `make review` repeats the first-cut sweeps of `doc/first_cut.rst` at tt, ss and ff, outside CI. A whole CI run took 10.7 minutes on 8 cores (68 CPU minutes), nearly all of it in `signoff run`.
+`.ci/run` installs what it uses and runs both. `make review` repeats the first-cut sweeps of `doc/first_cut.rst` at tt, ss and ff, outside CI. A whole CI run took 10.2 minutes on 8 cores (65 CPU minutes), nearly all of it in `signoff run`.
 
 ## Sign-off
 
