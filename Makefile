@@ -4,9 +4,21 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all trim test signoff sim review clean
+.PHONY: all layout layout-png trim test signoff sim review crossings clean
 
-all: test signoff
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+all: layout test signoff
+
+# the drawn core, from the script
+layout: build/layout/biquad.gds
+
+build/layout/biquad.gds: layout/biquad.py
+	$(KLAYOUT) -r layout/biquad.py
+
+# the picture of the core in doc/
+layout-png: build/layout/biquad.gds
+	$(KLAYOUT) -r layout/snapshot.py
 
 # trim at typical on the schematic
 trim:
@@ -15,7 +27,7 @@ trim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
@@ -28,6 +40,13 @@ sim:
 # first-cut sweeps outside CI: f0 at every eighth code, INV1 gm and signed 1/Q, at 27 C
 review:
 	@for corner in tt ss ff; do signoff sim signoff/pistune.toml review --corner $$corner || exit 1; done
+
+# shortest benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives sf fs
+crossings: layout
+	@status=0; for corner in $(CROSSINGS); do for bench in rail startup; do \
+		signoff sim runs/crossings.toml $$bench --corner $$corner || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

@@ -2,6 +2,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pistune import bench, measure, trim
@@ -9,20 +11,53 @@ from pistune.tester import Tester
 
 TONES = (199e6, 201e6)
 PRODUCTS = (197e6, 203e6)
-LEVELS = (0.25e-3, 0.5e-3)
+LEVELS = (1e-3, 2e-3)
 SETTLE = 100e-9
 WINDOW = 1e-6
 
 
-def noise_rms(tester, result, resonance):
-    """In-band output noise from .noise over the -3 dB band, differential."""
-    output = tester.run("noise", tester.circuit(result.fcode, result.qcode),
-                        f"noise v(voutp, voutn) vinp lin 101 {resonance.f_low:.6g} {resonance.f_high:.6g}\n"
-                        "setplot noise2\nprint onoise_total")
-    for line in output.splitlines():
-        if line.strip().startswith("onoise_total"):
-            return float(line.split("=")[1])
-    raise measure.MeasureError("no onoise_total in the noise run")
+NOISE_GROUPS = {
+    "inv1": ("xm1", "xm2"),
+    "neutralization": ("xdn", "xdp"),
+    "cancelling": ("xm3", "xm4", "xm5", "xm6"),
+    "rf": ("xmnf", "xmpf", "xrf0"),
+}
+
+
+DEVICE_TOTALS = ("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1")
+
+
+def _group(name):
+    """The noise group of an onoise vector: a core device by its instance prefix, or the 50 ohm sources."""
+    if name in ("onoise_rinp", "onoise_rinn"):
+        return "sources"
+    prefix = "onoise_n.xdut.xcore."
+    if not name.startswith(prefix):
+        return None
+    instance = name[len(prefix):].split(".")[0]
+    return next((group for group, starts in NOISE_GROUPS.items() if instance.startswith(starts)), None)
+
+
+def in_band_noise(tester, result, resonance):
+    """In-band differential output noise from .noise over the -3 dB band, with the share of each group
+    of noise sources. Each device's total density vector is integrated over the band."""
+    band = f"noise v(voutp, voutn) vinp lin 101 {resonance.f_low:.6g} {resonance.f_high:.6g}"
+    output = tester.run("noise_list", tester.circuit(result.fcode, result.qcode), f"{band}\nsetplot noise1\ndisplay")
+    names = sorted({word for line in output.splitlines() for word in line.split()[:1]
+                    if _group(word) and (word.count(".") == 0 or word.rsplit(".", 1)[1] in DEVICE_TOTALS)})
+    columns = ["onoise_spectrum"] + names
+    tester.run("noise", tester.circuit(result.fcode, result.qcode),
+               f"{band}\nsetplot noise1\nwrdata noise.txt {' '.join(columns)}")
+    data = tester.table("noise.txt", 2 * len(columns))
+    freqs = data[:, 0]
+    power = {name: float(np.trapezoid(data[:, 1 + 2 * index] ** 2, freqs)) for index, name in enumerate(columns)}
+    total = power.pop("onoise_spectrum")
+    if total <= 0:
+        raise measure.MeasureError("no noise power in the band")
+    shares = dict.fromkeys([*NOISE_GROUPS, "sources"], 0.0)
+    for name, value in power.items():
+        shares[_group(name)] += value / total
+    return math.sqrt(total), shares
 
 
 def two_tones(tester, result, amplitude):
@@ -42,7 +77,7 @@ def run():
     result = bench.trimmed()
     tester = Tester()
     resonance = trim.characterize(tester, result.fcode, result.qcode)
-    noise = noise_rms(tester, result, resonance)
+    noise, shares = in_band_noise(tester, result, resonance)
 
     # the tone level at -40 dBc from the stronger of two levels still in the weakly nonlinear region
     levels = [two_tones(tester, result, amplitude) for amplitude in LEVELS]
@@ -55,6 +90,8 @@ def run():
     bench.figure("im3_dbc", 20 * math.log10(im3 / tone), 2)
     bench.figure("im3_low_dbc", 20 * math.log10(levels[0][1] / levels[0][0]), 2)
     bench.figure("dr_db", 20 * math.log10(rms / noise), 2)
+    for group, share in shares.items():
+        bench.figure(f"noise_{group}_pct", 100 * share, 1)
 
 
 bench.main(run)

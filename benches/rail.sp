@@ -1,4 +1,4 @@
-* pistune q rail loop and impedance bench
+* pistune feedback loops and rail impedance bench
 
 * codes for hand runs; the q code is set per run below
 .param fb5=1 fb4=0 fb3=0 fb2=0 fb1=0 fb0=0
@@ -41,28 +41,38 @@ clp voutp 0 1p
 cln voutn 0 1p
 rload voutp voutn 2k
 
-* macro blocks, wired as in pistune
-xcore inp inn outp outn vcn vcp vq vdd vss biquad
-xfdac fcode5 fcode4 fcode3 fcode2 fcode1 fcode0 vcn vcp vdd vss freq_dac
-xqdac qcode4 qcode3 qcode2 qcode1 qcode0 qset vdd vss q_dac
-xrail vref qset fbtap fb gtap gate vq ibuf vdd vss q_rail
-xbuf outp outn voutp voutn ibuf vdd vss out_buffer
+* macro blocks, wired as in pistune but for the loop breaks
+xcore inp inn outp outn vcn vcp vc vq vss biquad
+xcrail vc t_co r_co t_ci r_ci pbias nbias vdd vss core_rail
+xfdac fcode5 fcode4 fcode3 fcode2 fcode1 fcode0 vcn vcp vc pbias nbias vdd vss freq_dac
+xqdac qcode4 qcode3 qcode2 qcode1 qcode0 qset vc vdd vss q_dac
+xrail vref qset t_qo r_qo t_qi r_qi vq ibuf vdd vss q_rail
+xbuf outp outn voutp voutn ibuf t_bo r_bo shn shn vdd vss out_buffer
 
-* tian probes: outer loop at the feedback tap, inner loop at the pass gate
-vpo fbtap fb dc 0 ac 0
-ipo 0 fbtap dc 0 ac 0
-vpi gtap gate dc 0 ac 0
-ipi 0 gtap dc 0 ac 0
+* tian probes: outer and inner loop of each rail, and the buffer's shunt loop on the plus side
+vp_co t_co r_co dc 0 ac 0
+ip_co 0 t_co dc 0 ac 0
+vp_ci t_ci r_ci dc 0 ac 0
+ip_ci 0 t_ci dc 0 ac 0
+vp_qo t_qo r_qo dc 0 ac 0
+ip_qo 0 t_qo dc 0 ac 0
+vp_qi t_qi r_qi dc 0 ac 0
+ip_qi 0 t_qi dc 0 ac 0
+vp_bo t_bo r_bo dc 0 ac 0
+ip_bo 0 t_bo dc 0 ac 0
 
-* test current into vq
-iz 0 vq dc 0 ac 0
+* test currents into the rails
+izq 0 vq dc 0 ac 0
+izc 0 vc dc 0 ac 0
 
 .options method=gear reltol=1e-4
 
 .control
 set worst_pm = 1000
 set worst_ugf = 0
+set worst_loop = none
 set codes = ( 0 31 )
+set loops = ( co ci qo qi bo )
 
 foreach code $codes
   if $code = 0
@@ -81,56 +91,34 @@ foreach code $codes
   reset
   op
 
-  * outer loop
-  alter vpo acmag=1
-  ac dec 40 1k 10g
-  let va = v(fbtap)
-  let ia = vpo#branch
-  set pa = $curplot
-  alter vpo acmag=0
-  alter ipo acmag=1
-  ac dec 40 1k 10g
-  alter ipo acmag=0
-  let vb = v(fbtap)
-  let ib = vpo#branch
-  let t = -1/(1-1/(2*({$pa}.ia*vb - {$pa}.va*ib) + {$pa}.va + ib))
-  let tm = mag(t)
-  let tp = 180/pi*cph(t)
-  meas ac ugf when tm=1 fall=1
-  meas ac phase find tp at=ugf
-  let pm = 180 + phase
-  echo "outer loop, qcode $code: unity gain $&ugf Hz, phase margin $&pm deg"
-  if pm < $worst_pm
-    set worst_pm = "$&pm"
-    set worst_ugf = "$&ugf"
-  end
-
-  * inner loop
-  alter vpi acmag=1
-  ac dec 40 1k 10g
-  let va = v(gtap)
-  let ia = vpi#branch
-  set pa = $curplot
-  alter vpi acmag=0
-  alter ipi acmag=1
-  ac dec 40 1k 10g
-  alter ipi acmag=0
-  let vb = v(gtap)
-  let ib = vpi#branch
-  let t = -1/(1-1/(2*({$pa}.ia*vb - {$pa}.va*ib) + {$pa}.va + ib))
-  let tm = mag(t)
-  let tp = 180/pi*cph(t)
-  meas ac ugf when tm=1 fall=1
-  meas ac phase find tp at=ugf
-  let pm = 180 + phase
-  echo "inner loop, qcode $code: unity gain $&ugf Hz, phase margin $&pm deg"
-  if pm < $worst_pm
-    set worst_pm = "$&pm"
-    set worst_ugf = "$&ugf"
+  foreach loop $loops
+    alter vp_$loop acmag=1
+    ac dec 40 1k 10g
+    let va = v(t_$loop)
+    let ia = vp_$loop#branch
+    set pa = $curplot
+    alter vp_$loop acmag=0
+    alter ip_$loop acmag=1
+    ac dec 40 1k 10g
+    alter ip_$loop acmag=0
+    let vb = v(t_$loop)
+    let ib = vp_$loop#branch
+    let t = -1/(1-1/(2*({$pa}.ia*vb - {$pa}.va*ib) + {$pa}.va + ib))
+    let tm = mag(t)
+    let tp = 180/pi*cph(t)
+    meas ac ugf when tm=1 fall=1
+    meas ac phase find tp at=ugf
+    let pm = 180 + phase
+    echo "loop $loop, qcode $code: unity gain $&ugf Hz, phase margin $&pm deg"
+    if pm < $worst_pm
+      set worst_pm = "$&pm"
+      set worst_ugf = "$&ugf"
+      set worst_loop = "$loop"
+    end
   end
 end
 
-* vq impedance at mid code
+* rail impedances at mid code
 alterparam qb4=1
 alterparam qb3=0
 alterparam qb2=0
@@ -138,17 +126,26 @@ alterparam qb1=0
 alterparam qb0=0
 reset
 op
-alter iz acmag=1
+alter izq acmag=1
 ac dec 40 100k 1g
 let zvq = mag(v(vq))
-meas ac zmax max zvq from=1e6 to=1e7
-meas ac z400 find zvq at=400e6
+meas ac zqmax max zvq from=1e6 to=1e7
+meas ac zq400 find zvq at=400e6
+alter izq acmag=0
+alter izc acmag=1
+ac dec 40 100k 1g
+let zvc = mag(v(vc))
+meas ac zcmax max zvc from=1e6 to=1e7
+meas ac zc400 find zvc at=400e6
 
 let ugf_mhz = $worst_ugf / 1e6
+echo "lowest margin in loop $worst_loop"
 echo "phase_margin_deg = $worst_pm"
 echo "unity_gain_mhz = $&ugf_mhz"
-echo "z_vq_ohm = $&zmax"
-echo "z_vq_400_ohm = $&z400"
+echo "z_vq_ohm = $&zqmax"
+echo "z_vq_400_ohm = $&zq400"
+echo "z_vc_ohm = $&zcmax"
+echo "z_vc_400_ohm = $&zc400"
 .endc
 
 .end

@@ -1,19 +1,8 @@
-* pistune f0 dac: 6-bit rppd string dac referenced to replicas of the feedback devices
+* pistune f0 dac: tapered rppd string on a replica of the feedback nmos, carrying a copy of the reference current
 
-.subckt fdac_string8 t0 t1 t2 t3 t4 t5 t6 t7 t8 vss lfirst=2.5u
-* each segment 0.8 % longer than the one below, so the f0 steps stay near equal in percent
-xr0 t0 t1 vss rppd w=1u l={lfirst}
-xr1 t1 t2 vss rppd w=1u l={lfirst*1.008}
-xr2 t2 t3 vss rppd w=1u l={lfirst*pow(1.008,2)}
-xr3 t3 t4 vss rppd w=1u l={lfirst*pow(1.008,3)}
-xr4 t4 t5 vss rppd w=1u l={lfirst*pow(1.008,4)}
-xr5 t5 t6 vss rppd w=1u l={lfirst*pow(1.008,5)}
-xr6 t6 t7 vss rppd w=1u l={lfirst*pow(1.008,6)}
-xr7 t7 t8 vss rppd w=1u l={lfirst*pow(1.008,7)}
-.ends fdac_string8
-
-.subckt fdac_pmux8 t0 t1 t2 t3 t4 t5 t6 t7 out s0 s0b s1 s1b s2 s2b vdd
-* pmos pass devices for taps between 0.7 V and vdd, on with the gate low
+.subckt freq_dac_mux8 t0 t1 t2 t3 t4 t5 t6 t7 out s0 s0b s1 s1b s2 s2b vdd
+* pmos pass devices, on with the gate low
+* minimum size is enough because the tree carries no dc current
 xa0 t0 s0 a0 vdd sg13_lv_pmos w=0.3u l=0.13u
 xa1 t1 s0b a0 vdd sg13_lv_pmos w=0.3u l=0.13u
 xa2 t2 s0 a1 vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -28,27 +17,9 @@ xb2 a2 s1 b1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xb3 a3 s1b b1 vdd sg13_lv_pmos w=0.3u l=0.13u
 xc0 b0 s2 out vdd sg13_lv_pmos w=0.3u l=0.13u
 xc1 b1 s2b out vdd sg13_lv_pmos w=0.3u l=0.13u
-.ends fdac_pmux8
+.ends freq_dac_mux8
 
-.subckt fdac_nmux8 t0 t1 t2 t3 t4 t5 t6 t7 out s0 s0b s1 s1b s2 s2b vss
-* nmos pass devices for taps below 0.2 V, on with the gate high
-xa0 t0 s0b a0 vss sg13_lv_nmos w=0.3u l=0.13u
-xa1 t1 s0 a0 vss sg13_lv_nmos w=0.3u l=0.13u
-xa2 t2 s0b a1 vss sg13_lv_nmos w=0.3u l=0.13u
-xa3 t3 s0 a1 vss sg13_lv_nmos w=0.3u l=0.13u
-xa4 t4 s0b a2 vss sg13_lv_nmos w=0.3u l=0.13u
-xa5 t5 s0 a2 vss sg13_lv_nmos w=0.3u l=0.13u
-xa6 t6 s0b a3 vss sg13_lv_nmos w=0.3u l=0.13u
-xa7 t7 s0 a3 vss sg13_lv_nmos w=0.3u l=0.13u
-xb0 a0 s1b b0 vss sg13_lv_nmos w=0.3u l=0.13u
-xb1 a1 s1 b0 vss sg13_lv_nmos w=0.3u l=0.13u
-xb2 a2 s1b b1 vss sg13_lv_nmos w=0.3u l=0.13u
-xb3 a3 s1 b1 vss sg13_lv_nmos w=0.3u l=0.13u
-xc0 b0 s2b out vss sg13_lv_nmos w=0.3u l=0.13u
-xc1 b1 s2 out vss sg13_lv_nmos w=0.3u l=0.13u
-.ends fdac_nmux8
-
-.subckt freq_dac fcode5 fcode4 fcode3 fcode2 fcode1 fcode0 vcn vcp vdd vss
+.subckt freq_dac fcode5 fcode4 fcode3 fcode2 fcode1 fcode0 vcn vcp vc pbias nbias vdd vss
 
 * bit inverters
 xi0n b0b fcode0 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -64,67 +35,125 @@ xi4p b4b fcode4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xi5n b5b fcode5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xi5p b5b fcode5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* replica trip point
-* inv1 at one eighth, self-shorted, so trip tracks the core input and output level
-xrtn trip trip vss vss sg13_lv_nmos w=2u l=0.3u
-xrtp trip trip vdd vdd sg13_lv_pmos w=2u l=0.2u
+* string current
+* the wide diodes divide each 11 ua unit by eight
+* The string source runs near weak inversion because it has only about 0.17 v across it at ss and 1.08 v.
+xbp nlow pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8  $ core rail pbias unit
+xbnd nlow nlow vss vss sg13_lv_nmos w=16u l=2u ng=8
+xbn cascode nbias vss vss sg13_lv_nmos w=16u l=1u ng=4  $ core rail nbias unit
+* the cascode holds the unit near 0.45 v from the core rail and keeps the string current independent of vdd
+xbc plow vc cascode vss sg13_lv_nmos w=4u l=0.5u
+xbpd plow plow vdd vdd sg13_lv_pmos w=64u l=2u ng=16
+xsrc t63 plow vdd vdd sg13_lv_pmos w=9u l=2u ng=2  $ 1.55 ua
+* the sink returns the string current, which would otherwise pull up the trip replica
+xsnk trip nlow vss vss sg13_lv_nmos w=2.25u l=2u  $ 1.55 ua
 
-* replicas of the feedback devices
-* mnr at four times mnf's width runs near threshold at the string current, so code 0 leaves mnf just on
-xmnr nref nref trip vss sg13_lv_nmos w=12u l=1u ng=2
-xmpr trip pref pref vdd sg13_lv_pmos w=4u l=2u
+* trip replica
+* one finger each of inv1, self-shorted on the core rail
+* It trips about 5 mv below the core outputs, and the string offset absorbs this.
+xtn trip trip vss vss sg13_lv_nmos w=4u l=0.3u
+xtp trip trip vc vc sg13_lv_pmos w=4u l=0.2u
 
-* upper string from the nmos replica level toward vdd
-xsu0 nref u1 u2 u3 u4 u5 u6 u7 u8 vss fdac_string8 lfirst=2.530u
-xsu1 u8 u9 u10 u11 u12 u13 u14 u15 u16 vss fdac_string8 lfirst=2.697u
-xsu2 u16 u17 u18 u19 u20 u21 u22 u23 u24 vss fdac_string8 lfirst=2.874u
-xsu3 u24 u25 u26 u27 u28 u29 u30 u31 u32 vss fdac_string8 lfirst=3.063u
-xsu4 u32 u33 u34 u35 u36 u37 u38 u39 u40 vss fdac_string8 lfirst=3.265u
-xsu5 u40 u41 u42 u43 u44 u45 u46 u47 u48 vss fdac_string8 lfirst=3.480u
-xsu6 u48 u49 u50 u51 u52 u53 u54 u55 u56 vss fdac_string8 lfirst=3.709u
-xsu7 u56 u57 u58 u59 u60 u61 u62 u63 u64 vss fdac_string8 lfirst=3.953u
-* top resistor leaves the string about a third of vdd less the replica level
-xrtopu u64 vdd vss rppd w=0.5u l=200u
+* feedback nmos replica
+* one finger of mnf with its source on the trip replica
+xmr nref nref trip vss sg13_lv_nmos w=4u l=1u
 
-* lower string from the pmos replica level toward vss
-xsl0 pref l1 l2 l3 l4 l5 l6 l7 l8 vss fdac_string8 lfirst=2.530u
-xsl1 l8 l9 l10 l11 l12 l13 l14 l15 l16 vss fdac_string8 lfirst=2.697u
-xsl2 l16 l17 l18 l19 l20 l21 l22 l23 l24 vss fdac_string8 lfirst=2.874u
-xsl3 l24 l25 l26 l27 l28 l29 l30 l31 l32 vss fdac_string8 lfirst=3.063u
-xsl4 l32 l33 l34 l35 l36 l37 l38 l39 l40 vss fdac_string8 lfirst=3.265u
-xsl5 l40 l41 l42 l43 l44 l45 l46 l47 l48 vss fdac_string8 lfirst=3.480u
-xsl6 l48 l49 l50 l51 l52 l53 l54 l55 l56 vss fdac_string8 lfirst=3.709u
-xsl7 l56 l57 l58 l59 l60 l61 l62 l63 l64 vss fdac_string8 lfirst=3.953u
-xrbotl l64 vss vss rppd w=0.5u l=200u
+* tapered string
+* Each tap adds a resistor times the reference current to the replica's overdrive. The lengths grow
+* along the string so that every code step moves f0 by about 1.1 %. The offset puts code 63 at
+* 220 mhz at ss, which keeps 0.17 v across the string source at 1.08 v.
+xroff nref t0 vss rppd w=1u l=96.36u
+xr0 t0 t1 vss rppd w=1u l=4.95u
+xr1 t1 t2 vss rppd w=1u l=4.98u
+xr2 t2 t3 vss rppd w=1u l=5.01u
+xr3 t3 t4 vss rppd w=1u l=5.05u
+xr4 t4 t5 vss rppd w=1u l=5.09u
+xr5 t5 t6 vss rppd w=1u l=5.13u
+xr6 t6 t7 vss rppd w=1u l=5.17u
+xr7 t7 t8 vss rppd w=1u l=5.21u
+xr8 t8 t9 vss rppd w=1u l=5.26u
+xr9 t9 t10 vss rppd w=1u l=5.31u
+xr10 t10 t11 vss rppd w=1u l=5.35u
+xr11 t11 t12 vss rppd w=1u l=5.40u
+xr12 t12 t13 vss rppd w=1u l=5.46u
+xr13 t13 t14 vss rppd w=1u l=5.51u
+xr14 t14 t15 vss rppd w=1u l=5.57u
+xr15 t15 t16 vss rppd w=1u l=5.63u
+xr16 t16 t17 vss rppd w=1u l=5.69u
+xr17 t17 t18 vss rppd w=1u l=5.75u
+xr18 t18 t19 vss rppd w=1u l=5.81u
+xr19 t19 t20 vss rppd w=1u l=5.88u
+xr20 t20 t21 vss rppd w=1u l=5.94u
+xr21 t21 t22 vss rppd w=1u l=6.01u
+xr22 t22 t23 vss rppd w=1u l=6.09u
+xr23 t23 t24 vss rppd w=1u l=6.16u
+xr24 t24 t25 vss rppd w=1u l=6.24u
+xr25 t25 t26 vss rppd w=1u l=6.32u
+xr26 t26 t27 vss rppd w=1u l=6.40u
+xr27 t27 t28 vss rppd w=1u l=6.48u
+xr28 t28 t29 vss rppd w=1u l=6.56u
+xr29 t29 t30 vss rppd w=1u l=6.65u
+xr30 t30 t31 vss rppd w=1u l=6.74u
+xr31 t31 t32 vss rppd w=1u l=6.83u
+xr32 t32 t33 vss rppd w=1u l=6.92u
+xr33 t33 t34 vss rppd w=1u l=7.02u
+xr34 t34 t35 vss rppd w=1u l=7.12u
+xr35 t35 t36 vss rppd w=1u l=7.22u
+xr36 t36 t37 vss rppd w=1u l=7.33u
+xr37 t37 t38 vss rppd w=1u l=7.43u
+xr38 t38 t39 vss rppd w=1u l=7.54u
+xr39 t39 t40 vss rppd w=1u l=7.66u
+xr40 t40 t41 vss rppd w=1u l=7.77u
+xr41 t41 t42 vss rppd w=1u l=7.89u
+xr42 t42 t43 vss rppd w=1u l=8.01u
+xr43 t43 t44 vss rppd w=1u l=8.14u
+xr44 t44 t45 vss rppd w=1u l=8.27u
+xr45 t45 t46 vss rppd w=1u l=8.40u
+xr46 t46 t47 vss rppd w=1u l=8.54u
+xr47 t47 t48 vss rppd w=1u l=8.68u
+xr48 t48 t49 vss rppd w=1u l=8.82u
+xr49 t49 t50 vss rppd w=1u l=8.97u
+xr50 t50 t51 vss rppd w=1u l=9.12u
+xr51 t51 t52 vss rppd w=1u l=9.27u
+xr52 t52 t53 vss rppd w=1u l=9.43u
+xr53 t53 t54 vss rppd w=1u l=9.60u
+xr54 t54 t55 vss rppd w=1u l=9.76u
+xr55 t55 t56 vss rppd w=1u l=9.93u
+xr56 t56 t57 vss rppd w=1u l=10.11u
+xr57 t57 t58 vss rppd w=1u l=10.29u
+xr58 t58 t59 vss rppd w=1u l=10.48u
+xr59 t59 t60 vss rppd w=1u l=10.67u
+xr60 t60 t61 vss rppd w=1u l=10.87u
+xr61 t61 t62 vss rppd w=1u l=11.06u
+xr62 t62 t63 vss rppd w=1u l=11.21u
 
 * vcn tap tree
-xpu0 nref u1 u2 u3 u4 u5 u6 u7 cn0 fcode0 b0b fcode1 b1b fcode2 b2b vdd fdac_pmux8
-xpu1 u8 u9 u10 u11 u12 u13 u14 u15 cn1 fcode0 b0b fcode1 b1b fcode2 b2b vdd fdac_pmux8
-xpu2 u16 u17 u18 u19 u20 u21 u22 u23 cn2 fcode0 b0b fcode1 b1b fcode2 b2b vdd fdac_pmux8
-xpu3 u24 u25 u26 u27 u28 u29 u30 u31 cn3 fcode0 b0b fcode1 b1b fcode2 b2b vdd fdac_pmux8
-xpu4 u32 u33 u34 u35 u36 u37 u38 u39 cn4 fcode0 b0b fcode1 b1b fcode2 b2b vdd fdac_pmux8
-xpu5 u40 u41 u42 u43 u44 u45 u46 u47 cn5 fcode0 b0b fcode1 b1b fcode2 b2b vdd fdac_pmux8
-xpu6 u48 u49 u50 u51 u52 u53 u54 u55 cn6 fcode0 b0b fcode1 b1b fcode2 b2b vdd fdac_pmux8
-xpu7 u56 u57 u58 u59 u60 u61 u62 u63 cn7 fcode0 b0b fcode1 b1b fcode2 b2b vdd fdac_pmux8
-xpuc cn0 cn1 cn2 cn3 cn4 cn5 cn6 cn7 vcn fcode3 b3b fcode4 b4b fcode5 b5b vdd fdac_pmux8
+xmux0 t0 t1 t2 t3 t4 t5 t6 t7 group0 fcode0 b0b fcode1 b1b fcode2 b2b vdd freq_dac_mux8
+xmux1 t8 t9 t10 t11 t12 t13 t14 t15 group1 fcode0 b0b fcode1 b1b fcode2 b2b vdd freq_dac_mux8
+xmux2 t16 t17 t18 t19 t20 t21 t22 t23 group2 fcode0 b0b fcode1 b1b fcode2 b2b vdd freq_dac_mux8
+xmux3 t24 t25 t26 t27 t28 t29 t30 t31 group3 fcode0 b0b fcode1 b1b fcode2 b2b vdd freq_dac_mux8
+xmux4 t32 t33 t34 t35 t36 t37 t38 t39 group4 fcode0 b0b fcode1 b1b fcode2 b2b vdd freq_dac_mux8
+xmux5 t40 t41 t42 t43 t44 t45 t46 t47 group5 fcode0 b0b fcode1 b1b fcode2 b2b vdd freq_dac_mux8
+xmux6 t48 t49 t50 t51 t52 t53 t54 t55 group6 fcode0 b0b fcode1 b1b fcode2 b2b vdd freq_dac_mux8
+xmux7 t56 t57 t58 t59 t60 t61 t62 t63 group7 fcode0 b0b fcode1 b1b fcode2 b2b vdd freq_dac_mux8
+xmuxg group0 group1 group2 group3 group4 group5 group6 group7 vcn fcode3 b3b fcode4 b4b fcode5 b5b vdd freq_dac_mux8
 
-* vcp tap tree
-xnl0 pref l1 l2 l3 l4 l5 l6 l7 cp0 fcode0 b0b fcode1 b1b fcode2 b2b vss fdac_nmux8
-xnl1 l8 l9 l10 l11 l12 l13 l14 l15 cp1 fcode0 b0b fcode1 b1b fcode2 b2b vss fdac_nmux8
-xnl2 l16 l17 l18 l19 l20 l21 l22 l23 cp2 fcode0 b0b fcode1 b1b fcode2 b2b vss fdac_nmux8
-xnl3 l24 l25 l26 l27 l28 l29 l30 l31 cp3 fcode0 b0b fcode1 b1b fcode2 b2b vss fdac_nmux8
-xnl4 l32 l33 l34 l35 l36 l37 l38 l39 cp4 fcode0 b0b fcode1 b1b fcode2 b2b vss fdac_nmux8
-xnl5 l40 l41 l42 l43 l44 l45 l46 l47 cp5 fcode0 b0b fcode1 b1b fcode2 b2b vss fdac_nmux8
-xnl6 l48 l49 l50 l51 l52 l53 l54 l55 cp6 fcode0 b0b fcode1 b1b fcode2 b2b vss fdac_nmux8
-xnl7 l56 l57 l58 l59 l60 l61 l62 l63 cp7 fcode0 b0b fcode1 b1b fcode2 b2b vss fdac_nmux8
-xnlc cp0 cp1 cp2 cp3 cp4 cp5 cp6 cp7 vcp fcode3 b3b fcode4 b4b fcode5 b5b vss fdac_nmux8
+* vcp from a replica of mpf
+* The replica gate settles within a millivolt of vss because its source sits at the trip point.
+* There mpf carries about 0.1 % of the feedback conductance at any vcp, and vcp has no tap tree.
+xpr vcp vcp trip vc sg13_lv_pmos w=2u l=2u
+xprl vcp vss vss rppd w=0.5u l=96u
 
-* hold capacitors against coupling from the core
-xcvcn vcn vdd cap_cmim w=12u l=12u
+* hold capacitors
+xcvcn vcn vss cap_cmim w=20u l=20u
 xcvcp vcp vss cap_cmim w=12u l=12u
 
 * wire estimates
 cwvcn vcn vss 20f
-cwvcp vcp vss 20f
+cwvcp vcp vss 10f
+cwtrip trip vss 5f
+cwnref nref vss 5f
+cwtop t63 vss 5f
+cwcas cascode vss 2f
 
 .ends freq_dac

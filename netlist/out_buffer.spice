@@ -1,6 +1,6 @@
 * pistune output buffer: ac-coupled pmos source followers with shunt feedback
 
-.subckt out_buffer inp inn outp outn ibias vdd vss
+.subckt out_buffer inp inn outp outn ibias shiftp shuntp shiftn shuntn vdd vss
 
 * bias mirror
 * 20 ua reference; l=0.5u matches the current sources
@@ -44,8 +44,9 @@ xmdn drainn nbias_drain vss vss sg13_lv_nmos w=44u l=0.5u ng=22
 * shunt feedback
 * the shunt nmos takes the whole load current around 380 ua, so the follower current stays constant
 * With the 1 pf load the loop peaks by about 3.5 db near 0.8 ghz. Extra capacitance on drainp/drainn lowers the phase margin further.
-xmsp outp shiftp vss vss sg13_lv_nmos w=80u l=0.3u ng=16
-xmsn outn shiftn vss vss sg13_lv_nmos w=80u l=0.3u ng=16
+* The shunt gates are pins of their own, tied to the level-shift nodes at the top level, so the rail bench can break each loop.
+xmsp outp shuntp vss vss sg13_lv_nmos w=80u l=0.3u ng=16
+xmsn outn shuntn vss vss sg13_lv_nmos w=80u l=0.3u ng=16
 
 * level shift
 * 10 ua through 4 kohm lifts the shunt gate 40 mv above the follower drain.

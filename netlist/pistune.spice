@@ -3,10 +3,11 @@
 .subckt pistune vdd vss vref inp inn voutp voutn
 + fcode5 fcode4 fcode3 fcode2 fcode1 fcode0 qcode4 qcode3 qcode2 qcode1 qcode0
 
-xcore inp inn outp outn vcn vcp vq vdd vss biquad
-xfdac fcode5 fcode4 fcode3 fcode2 fcode1 fcode0 vcn vcp vdd vss freq_dac
-xqdac qcode4 qcode3 qcode2 qcode1 qcode0 qset vdd vss q_dac
+xcore inp inn outp outn vcn vcp vc vq vss biquad
+xcrail vc cfb cfb cgate cgate pbias nbias vdd vss core_rail
+xfdac fcode5 fcode4 fcode3 fcode2 fcode1 fcode0 vcn vcp vc pbias nbias vdd vss freq_dac
+xqdac qcode4 qcode3 qcode2 qcode1 qcode0 qset vc vdd vss q_dac
 xrail vref qset fb fb gtap gtap vq ibuf vdd vss q_rail
-xbuf outp outn voutp voutn ibuf vdd vss out_buffer
+xbuf outp outn voutp voutn ibuf shp shp shn shn vdd vss out_buffer
 
 .ends pistune

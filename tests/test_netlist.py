@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 NETLIST = Path(__file__).resolve().parent.parent / "netlist"
-BLOCKS = ["biquad", "freq_dac", "q_dac", "q_rail", "out_buffer"]
+BLOCKS = ["biquad", "core_rail", "freq_dac", "q_dac", "q_rail", "out_buffer"]
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 
 
