@@ -95,14 +95,14 @@ foreach code $codes
     alter vp_$loop acmag=1
     ac dec 40 1k 10g
     let va = v(t_$loop)
-    let ia = vp_$loop#branch
+    let ia = i(vp_$loop)
     set pa = $curplot
     alter vp_$loop acmag=0
     alter ip_$loop acmag=1
     ac dec 40 1k 10g
     alter ip_$loop acmag=0
     let vb = v(t_$loop)
-    let ib = vp_$loop#branch
+    let ib = i(vp_$loop)
     let t = -1/(1-1/(2*({$pa}.ia*vb - {$pa}.va*ib) + {$pa}.va + ib))
     let tm = mag(t)
     let tp = 180/pi*cph(t)
@@ -131,6 +131,8 @@ ac dec 40 100k 1g
 let zvq = mag(v(vq))
 meas ac zqmax max zvq from=1e6 to=1e7
 meas ac zq400 find zvq at=400e6
+echo "z_vq_ohm = $&zqmax"
+echo "z_vq_400_ohm = $&zq400"
 alter izq acmag=0
 alter izc acmag=1
 ac dec 40 100k 1g
@@ -142,8 +144,6 @@ let ugf_mhz = $worst_ugf / 1e6
 echo "lowest margin in loop $worst_loop"
 echo "phase_margin_deg = $worst_pm"
 echo "unity_gain_mhz = $&ugf_mhz"
-echo "z_vq_ohm = $&zqmax"
-echo "z_vq_400_ohm = $&zq400"
 echo "z_vc_ohm = $&zcmax"
 echo "z_vc_400_ohm = $&zc400"
 .endc

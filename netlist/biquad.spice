@@ -35,11 +35,11 @@ xrf0p outp xp vss rppd w=0.5u l=50u
 xrf0n outn xn vss rppd w=0.5u l=50u
 
 * cross-coupled inv3 and inv4 on the core rail: negative differential conductance
-* 0.5 um and p/n near 2.6 balance the two currents at the output level; gm4 near 3.2 mS
-xm3n outp outn vss vss sg13_lv_nmos w=34.5u l=0.5u ng=15
-xm3p outp outn vc vc sg13_lv_pmos w=88.5u l=0.5u ng=15
-xm4n outn outp vss vss sg13_lv_nmos w=34.5u l=0.5u ng=15
-xm4p outn outp vc vc sg13_lv_pmos w=88.5u l=0.5u ng=15
+* 0.5 um and p/n near 2.6 balance the two currents at the output level; gm4 near 3.5 mS
+xm3n outp outn vss vss sg13_lv_nmos w=37.5u l=0.5u ng=15
+xm3p outp outn vc vc sg13_lv_pmos w=96u l=0.5u ng=15
+xm4n outn outp vss vss sg13_lv_nmos w=37.5u l=0.5u ng=15
+xm4p outn outp vc vc sg13_lv_pmos w=96u l=0.5u ng=15
 
 * self-shorted inv5 and inv6 on the q rail
 * own n-well with bulk at vq; the wide pmos gives the whole q window below vq = 1 V at ss 1.08 V
