@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -16,35 +17,58 @@ SETTLE = 100e-9
 WINDOW = 1e-6
 
 
-NOISE_GROUPS = {
-    "inv1": ("xm1", "xm2"),
-    "neutralization": ("xdn", "xdp"),
-    "cancelling": ("xm3", "xm4", "xm5", "xm6"),
-    "rf": ("xmnf", "xmpf", "xrf0"),
-}
-
-
 DEVICE_TOTALS = ("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1")
+INPUTS = {"xp", "xn"}
+OUTPUTS = {"outp", "outn"}
+CONTROLS = {"vcn", "vcp"}
+SOURCES = {"onoise_rinp": "sources", "onoise_rinn": "sources"}
 
 
-def _group(name):
-    """The noise group of an onoise vector: a core device by its instance prefix, or the 50 ohm sources."""
-    if name in ("onoise_rinp", "onoise_rinn"):
-        return "sources"
+def core_groups(netlist):
+    """Noise group of each device of the core, by where it connects: the schematic names its
+    devices, the extracted core does not. MOS cards read d g s b, resistors a b bulk."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = text.split(".subckt biquad", 1)[1].split(".ends", 1)[0]
+    groups = {}
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        name, nodes, model = words[0].lower(), [word.lower() for word in words[1:5]], None
+        model = next((word for word in words[1:] if word in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")), None)
+        if model == "rppd":
+            groups[name] = "rf"
+        elif model:
+            drain, gate, source = nodes[:3]
+            if gate in INPUTS:
+                groups[name] = "neutralization" if drain == source else "inv1"
+            elif gate in OUTPUTS:
+                groups[name] = "cancelling"
+            elif gate in CONTROLS:
+                groups[name] = "rf"
+    if not groups:
+        raise measure.MeasureError(f"no core devices found in {netlist}")
+    return groups
+
+
+def _group(name, groups):
+    """The noise group of an onoise vector: a core device's total, or the 50 ohm sources."""
+    if name in SOURCES:
+        return SOURCES[name]
     prefix = "onoise_n.xdut.xcore."
-    if not name.startswith(prefix):
+    if not name.startswith(prefix) or name.rsplit(".", 1)[-1] not in DEVICE_TOTALS:
         return None
-    instance = name[len(prefix):].split(".")[0]
-    return next((group for group, starts in NOISE_GROUPS.items() if instance.startswith(starts)), None)
+    return groups.get(name[len(prefix):].split(".")[0])
 
 
 def in_band_noise(tester, result, resonance):
     """In-band differential output noise from .noise over the -3 dB band, with the share of each group
     of noise sources. Each device's total density vector is integrated over the band."""
-    band = f"noise v(voutp, voutn) vinp lin 101 {resonance.f_low:.6g} {resonance.f_high:.6g}"
+    groups = core_groups(tester.netlist)
+    # the points-per-summary argument makes ngspice keep each device's spectrum
+    band = f"noise v(voutp, voutn) vinp lin 101 {resonance.f_low:.6g} {resonance.f_high:.6g} 101"
     output = tester.run("noise_list", tester.circuit(result.fcode, result.qcode), f"{band}\nsetplot noise1\ndisplay")
-    names = sorted({word for line in output.splitlines() for word in line.split()[:1]
-                    if _group(word) and (word.count(".") == 0 or word.rsplit(".", 1)[1] in DEVICE_TOTALS)})
+    names = sorted({word for line in output.splitlines() for word in line.split()[:1] if _group(word, groups)})
     columns = ["onoise_spectrum"] + names
     tester.run("noise", tester.circuit(result.fcode, result.qcode),
                f"{band}\nsetplot noise1\nwrdata noise.txt {' '.join(columns)}")
@@ -54,9 +78,9 @@ def in_band_noise(tester, result, resonance):
     total = power.pop("onoise_spectrum")
     if total <= 0:
         raise measure.MeasureError("no noise power in the band")
-    shares = dict.fromkeys([*NOISE_GROUPS, "sources"], 0.0)
+    shares = dict.fromkeys(["inv1", "neutralization", "cancelling", "rf", "sources"], 0.0)
     for name, value in power.items():
-        shares[_group(name)] += value / total
+        shares[_group(name, groups)] += value / total
     return math.sqrt(total), shares
 
 

@@ -5,7 +5,8 @@ Each failure met during design is kept here with its cause and its fix. Figures
 come from ngspice runs of the schematic at the typical corner unless a corner is
 named. Most were made with exploratory decks while a block was designed, not by
 the sign-off benches; the open failures at the end quote the sign-off run named
-in the README and the first-cut sweeps of the design review.
+in the README. The first sections hold the failures of the first cut, whose
+core hung from vdd; the revision on the core rail follows them.
 
 Biquad core
 -----------
@@ -103,6 +104,131 @@ Benches
 Step transient of 70 s
    The trim's confirming step ran 420 ns at 20 ps steps. Fix: 170 ns at 50 ps
    steps, which still resolves 40 points in a 200 MHz period.
+
+Revision on the core rail
+-------------------------
+
+The entries below were met while the core was moved onto the core rail and
+rescaled. Unless a run is named, they come from exploratory decks of the core
+with ideal stand-ins for the blocks not yet built, at 27 C.
+
+Feedback capacitance of INV1 took half of 1/Q
+   With INV1 at 240 um per device, the core without INV3 to INV6 read
+   1/Q = 1.25, against about 0.3 from (1 + Ct/Co)/u. Cause: the gate-drain
+   capacitance of INV1 (about 0.2 pF with the feedback devices) bridges the
+   Rm amplifier's output to its input, and its current times gm1 adds
+   Cf gm1/(w0 Co Ct), about 0.5, to 1/Q. Fix: the differential signal's
+   feedback capacitance is neutralized by cross-coupled capacitors.
+
+MIM neutralization drifted over the corners
+   A 12 um square cap_cmim from each output to the opposite input cancelled
+   the feedback capacitance at tt, but moved 1/Q by -0.08 at ss and +0.04 at
+   ff with INV5 and INV4 unchanged, since the MIM moves by 10 % at the
+   corners and the gate overlap does not. Fix: half-size copies of INV1,
+   held off with source and drain on the opposite output, whose overlap
+   tracks INV1's.
+
+Q rail headroom at ss with INV5 at 0.2 V of overdrive
+   With INV5's PMOS at 32 um and 0.5 um, Q = 10 at ss needed vq near 1.15 V
+   at a 1.08 V supply, because the output level (0.41 V) and the PMOS
+   threshold both rise at ss. Fix: INV5's PMOS at 96 um and 1 um, which
+   reaches the window at lower overdrive. The overdrive at the trimmed code
+   is about 0.12 to 0.15 V, below the 0.2 V asked for, and stays open.
+
+Reference current low at ss
+   The constant-gm reference gives 16.3 uA into the INV1 replica at ss 27 C
+   and 28.6 uA at ff, against 22.2 uA at tt, so gm times R of the replica is
+   4.0 at ss, 4.5 at tt and 4.8 at ff. About 7 % of it is supply
+   sensitivity: at tt the current is 20.3 and 23.8 uA at 1.08 and 1.32 V.
+   Longer NMOS in the reference made it worse (17 % down at 1.08 V). Not
+   fixed; the Q window and the f0 code range were widened instead (below).
+
+Q window too high at ss with the real core rail
+   With the core rail in place of an ideal one, the extracted core at ss
+   read 1/Q from 0.46 at Q code 0 to 0.11 at code 31, so ss trimmed to
+   Q = 8.8 at the last code. Cause: the low reference current at ss lowers u,
+   and 1/Q = A x - B/x puts ss above tt by about 0.1 at every code. Fix:
+   INV3 and INV4 25 % wider than the first sizing, the high-Q end of the Q
+   DAC at 1/11 of an INV4 finger current per INV5 finger, and the low-Q end
+   at 2 per finger.
+
+f0 code near the top at ss
+   With the real core rail, ss trimmed at f0 code 61 and ff at 15. Fix: the
+   string current from one eighth to 0.15 of the reference unit, which moves
+   every corner about six codes down.
+
+Output buffer shunt loop at 39 degrees
+   The new rail bench broke the buffer's shunt feedback with Tian's method
+   and found 39 degrees at 0.8 GHz. Fix: 1.2 pF of MIM on each follower
+   drain as the dominant pole, which gives 56 to 59 degrees near 240 MHz
+   over the corners in a bench of the buffer alone.
+
+Rail bench read loop probes as variables
+   ``vp_$loop#branch`` was parsed as the variable ``loop#branch``. Fix:
+   ``i(vp_$loop)``. The impedance figures of vq were also read from a plot
+   that a later sweep had replaced; they are now printed right after their
+   own sweep.
+
+Core rail
+~~~~~~~~~
+
+Inner loop at 51 degrees
+   With the Q rail's 0.5 pF level-shift bypass, the pass-gate loop had 51
+   degrees at tt. Fix: 0.15 pF.
+
+Mirror units out of saturation at ff
+   An 8 um PMOS unit needed 0.24 V at ff 85 C. Fix: units of 32 um (PMOS) and
+   16 um (NMOS) at 1 um, at most 0.165 V.
+
+Follower in triode at ff
+   With a 15 kohm level shift the follower had 0.14 V across it against a
+   0.20 V saturation voltage at ff 85 C, and vc rose to 12.5 ohm at 10 MHz.
+   Fix: 21 kohm.
+
+Start-up shown by a ramp alone
+   A supply ramp started the reference even without its start-up circuit,
+   because the ramp couples into it. Fix: the start-up circuit is shown by
+   holding the reference at zero and releasing it; without the injector the
+   reference stays at zero at tt and at ss -40 C.
+
+f0 DAC
+~~~~~~
+
+String current followed vdd
+   The string current moved 3 % with vdd through the channel-length
+   modulation of the nbias unit. Fix: an NMOS cascode gated from vc, 1.1 %.
+
+No tap tree for V_CP
+   A PMOS whose source sits at the trip point (0.32 to 0.41 V) with a
+   threshold near 0.5 V cannot conduct with its gate at or above vss, so no
+   string current can flow below it. V_CP is the MPF replica's own gate, and
+   MPF carries about 0.1 % of gf.
+
+Step search too coarse
+   A 200 points per decade grid (1.16 % spacing) cannot resolve steps of
+   1.1 %. The DAC was sized with a coarse sweep and a fine one of 161 points
+   over 2 % with a parabola through the peak, as the tester does.
+
+Q DAC and Q rail
+~~~~~~~~~~~~~~~~
+
+Replica mirror without headroom at ss
+   The first cut's PMOS mirror into the replica sources had about 50 mV at
+   ss. Fix: each end of the window has a level cell whose comparator drives a
+   PMOS pass device until the replica's drain sits at the trip point.
+
+Level loops oscillated
+   With 0.15 pF at the pass gates the level cells had -60 to +17 degrees.
+   Fix: 1.5 pF, which keeps each loop below the comparator's mirror pole.
+
+Follower range over the corners
+   A resistive level shift could not serve both ss (pass device near
+   dropout) and ff (follower headroom). Fix: the follower drain is held near
+   0.25 V by an NMOS cascode and folded up to the pass gate.
+
+Divider current through the tap tree
+   The rail's 0.4 uA divider current through 1 um switches and a 124 kohm
+   string moved the middle codes by 13 mV. Fix: 4 um switches and 31 kohm.
 
 Open failures
 -------------
