@@ -37,7 +37,7 @@ signoff: layout
 sim:
 	signoff sim signoff/pistune.toml $(BENCH) --corner $(CORNER)
 
-# first-cut sweeps outside CI: f0 at every eighth code, INV1 gm and signed 1/Q, at 27 C
+# review sweep outside CI: f0 and steps at every eighth code, signed 1/Q, coupling and the design point, at 27 C
 review:
 	@for corner in tt ss ff; do signoff sim signoff/pistune.toml review --corner $$corner || exit 1; done
 

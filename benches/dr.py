@@ -66,9 +66,10 @@ def in_band_noise(tester, result, resonance):
     of noise sources. Each device's total density vector is integrated over the band."""
     groups = core_groups(tester.netlist)
     # the points-per-summary argument makes ngspice keep each device's spectrum
-    band = f"noise v(voutp, voutn) vinp lin 101 {resonance.f_low:.6g} {resonance.f_high:.6g} 101"
+    band = f"noise v(voutp, voutn) vinp lin 101 {resonance.f_low:.6g} {resonance.f_high:.6g} 1"
     output = tester.run("noise_list", tester.circuit(result.fcode, result.qcode), f"{band}\nsetplot noise1\ndisplay")
-    names = sorted({word for line in output.splitlines() for word in line.split()[:1] if _group(word, groups)})
+    words = (line.split()[0].rstrip(":") for line in output.splitlines() if line.strip())
+    names = sorted({word for word in words if _group(word, groups)})
     columns = ["onoise_spectrum"] + names
     tester.run("noise", tester.circuit(result.fcode, result.qcode),
                f"{band}\nsetplot noise1\nwrdata noise.txt {' '.join(columns)}")

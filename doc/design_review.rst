@@ -6,7 +6,11 @@ finding below names its failing case, its severity, the fix taken in the
 design or the reason for none, and the test or run that covers it. The
 identifiers R1 to R15 are those of the review of the plan. Cases C1 to C3 come
 from a second reading of the plan and were checked against the first-cut
-circuit.
+circuit. R16 to R27 come from the review of the first cut and of the revised
+plan that put INV1 to INV4 on a core rail. Figures quoted here come from the
+sign-off benches on the whole macro, with the core extracted from its layout
+and the other blocks as schematics, unless a row says otherwise; the runs are
+named in the README and in the review sweep below.
 
 Findings
 --------

@@ -60,33 +60,34 @@ xmr nref nref trip vss sg13_lv_nmos w=4u l=1u
 
 * tapered string
 * Each tap adds a resistor times the reference current to the replica's overdrive. The lengths grow
-* along the string so that every code step moves f0 by about 1.1 %. The offset puts code 63 at
-* 220 mhz at ss, which keeps 0.17 v across the string source at 1.08 v.
+* along the string so that every code step moves f0 by about 1.1 to 1.3 %, and the lowest 24 are up
+* to 12 % shorter, since f0 rises fastest there. The offset keeps 0.17 v across the string source at
+* ss and 1.08 v.
 xroff nref t0 vss rppd w=1u l=96.36u
-xr0 t0 t1 vss rppd w=1u l=4.95u
-xr1 t1 t2 vss rppd w=1u l=4.98u
-xr2 t2 t3 vss rppd w=1u l=5.01u
-xr3 t3 t4 vss rppd w=1u l=5.05u
-xr4 t4 t5 vss rppd w=1u l=5.09u
-xr5 t5 t6 vss rppd w=1u l=5.13u
-xr6 t6 t7 vss rppd w=1u l=5.17u
-xr7 t7 t8 vss rppd w=1u l=5.21u
-xr8 t8 t9 vss rppd w=1u l=5.26u
-xr9 t9 t10 vss rppd w=1u l=5.31u
-xr10 t10 t11 vss rppd w=1u l=5.35u
-xr11 t11 t12 vss rppd w=1u l=5.40u
-xr12 t12 t13 vss rppd w=1u l=5.46u
-xr13 t13 t14 vss rppd w=1u l=5.51u
-xr14 t14 t15 vss rppd w=1u l=5.57u
-xr15 t15 t16 vss rppd w=1u l=5.63u
-xr16 t16 t17 vss rppd w=1u l=5.69u
-xr17 t17 t18 vss rppd w=1u l=5.75u
-xr18 t18 t19 vss rppd w=1u l=5.81u
-xr19 t19 t20 vss rppd w=1u l=5.88u
-xr20 t20 t21 vss rppd w=1u l=5.94u
-xr21 t21 t22 vss rppd w=1u l=6.01u
-xr22 t22 t23 vss rppd w=1u l=6.09u
-xr23 t23 t24 vss rppd w=1u l=6.16u
+xr0 t0 t1 vss rppd w=1u l=4.36u
+xr1 t1 t2 vss rppd w=1u l=4.41u
+xr2 t2 t3 vss rppd w=1u l=4.46u
+xr3 t3 t4 vss rppd w=1u l=4.52u
+xr4 t4 t5 vss rppd w=1u l=4.58u
+xr5 t5 t6 vss rppd w=1u l=4.64u
+xr6 t6 t7 vss rppd w=1u l=4.70u
+xr7 t7 t8 vss rppd w=1u l=4.77u
+xr8 t8 t9 vss rppd w=1u l=4.84u
+xr9 t9 t10 vss rppd w=1u l=4.91u
+xr10 t10 t11 vss rppd w=1u l=4.98u
+xr11 t11 t12 vss rppd w=1u l=5.05u
+xr12 t12 t13 vss rppd w=1u l=5.13u
+xr13 t13 t14 vss rppd w=1u l=5.21u
+xr14 t14 t15 vss rppd w=1u l=5.29u
+xr15 t15 t16 vss rppd w=1u l=5.38u
+xr16 t16 t17 vss rppd w=1u l=5.46u
+xr17 t17 t18 vss rppd w=1u l=5.55u
+xr18 t18 t19 vss rppd w=1u l=5.64u
+xr19 t19 t20 vss rppd w=1u l=5.73u
+xr20 t20 t21 vss rppd w=1u l=5.82u
+xr21 t21 t22 vss rppd w=1u l=5.92u
+xr22 t22 t23 vss rppd w=1u l=6.03u
+xr23 t23 t24 vss rppd w=1u l=6.13u
 xr24 t24 t25 vss rppd w=1u l=6.24u
 xr25 t25 t26 vss rppd w=1u l=6.32u
 xr26 t26 t27 vss rppd w=1u l=6.40u
