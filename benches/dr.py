@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -18,37 +17,9 @@ WINDOW = 1e-6
 
 
 DEVICE_TOTALS = ("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1")
-INPUTS = {"xp", "xn"}
-OUTPUTS = {"outp", "outn"}
-CONTROLS = {"vcn", "vcp"}
 SOURCES = {"onoise_rinp": "sources", "onoise_rinn": "sources"}
-
-
-def core_groups(netlist):
-    """Noise group of each device of the core, by where it connects: the schematic names its
-    devices, the extracted core does not. MOS cards read d g s b, resistors a b bulk."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    body = text.split(".subckt biquad", 1)[1].split(".ends", 1)[0]
-    groups = {}
-    for line in body.splitlines()[1:]:
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        name, nodes, model = words[0].lower(), [word.lower() for word in words[1:5]], None
-        model = next((word for word in words[1:] if word in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")), None)
-        if model == "rppd":
-            groups[name] = "rf"
-        elif model:
-            drain, gate, source = nodes[:3]
-            if gate in INPUTS:
-                groups[name] = "neutralization" if drain == source else "inv1"
-            elif gate in OUTPUTS:
-                groups[name] = "cancelling"
-            elif gate in CONTROLS:
-                groups[name] = "rf"
-    if not groups:
-        raise measure.MeasureError(f"no core devices found in {netlist}")
-    return groups
+NOISE_GROUPS = {"inv1": "inv1", "neutralization": "neutralization", "cross": "cancelling",
+                "shorted_n": "cancelling", "shorted_p": "cancelling", "mnf": "rf", "mpf": "rf", "floor": "rf"}
 
 
 def _group(name, groups):
@@ -58,13 +29,14 @@ def _group(name, groups):
     prefix = "onoise_n.xdut.xcore."
     if not name.startswith(prefix) or name.rsplit(".", 1)[-1] not in DEVICE_TOTALS:
         return None
-    return groups.get(name[len(prefix):].split(".")[0])
+    role = groups.get(name[len(prefix):].split(".")[0])
+    return NOISE_GROUPS[role[0]] if role else None
 
 
 def in_band_noise(tester, result, resonance):
     """In-band differential output noise from .noise over the -3 dB band, with the share of each group
     of noise sources. Each device's total density vector is integrated over the band."""
-    groups = core_groups(tester.netlist)
+    groups = bench.core_roles(tester.netlist)
     # the points-per-summary argument makes ngspice keep each device's spectrum
     band = f"noise v(voutp, voutn) vinp lin 101 {resonance.f_low:.6g} {resonance.f_high:.6g} 1"
     output = tester.run("noise_list", tester.circuit(result.fcode, result.qcode), f"{band}\nsetplot noise1\ndisplay")

@@ -16,13 +16,8 @@ COUPLING_SPAN = 4
 PROBE_FARADS = 100e-15
 FINE = np.linspace(120e6, 330e6, 1051)
 
-# core devices at the trimmed codes, one half
-DEVICES = {
-    "m1n": "xm1n.nsg13_lv_nmos", "m1p": "xm1p.nsg13_lv_pmos",
-    "m4n": "xm4n.nsg13_lv_nmos", "m4p": "xm4p.nsg13_lv_pmos",
-    "m5n": "xm5n.nsg13_lv_nmos", "m5p": "xm5p.nsg13_lv_pmos",
-    "mnf": "xmnfp.nsg13_lv_nmos", "mpf": "xmpfp.nsg13_lv_pmos",
-}
+# each sum over both halves of the core, halved for the half circuit
+HALVES = 2
 FLOOR_OHMS = 26e3
 
 
@@ -35,15 +30,22 @@ def inverse_q(tester, fcode, qcode):
 
 
 def operating_point(tester, fcode, qcode):
-    names = [f"@n.xdut.xcore.{device}[{value}]" for device in DEVICES.values() for value in ("gm", "gds")]
-    output = tester.run("review_op", tester.circuit(fcode, qcode), "op\n" + "\n".join(f"print {name}" for name in names))
+    """gm and gds summed over each role of the core's devices, per half."""
+    roles = {name: value for name, value in bench.core_roles(tester.netlist).items() if value[1] != "rppd"}
+    names = {name: f"@n.xdut.xcore.{name}.n{model}" for name, (_, model) in roles.items()}
+    probes = [f"{path}[{value}]" for path in names.values() for value in ("gm", "gds")]
+    output = tester.run("review_op", tester.circuit(fcode, qcode), "op\n" + "\n".join(f"print {probe}" for probe in probes))
     printed = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in output.splitlines()
                if line.strip().startswith("@n.xdut")}
-    missing = [name for name in names if name not in printed]
+    missing = [probe for probe in probes if probe not in printed]
     if missing:
-        raise MeasurementError(f"operating point lacks {', '.join(missing)}")
-    return {key: (printed[f"@n.xdut.xcore.{device}[gm]"], printed[f"@n.xdut.xcore.{device}[gds]"])
-            for key, device in DEVICES.items()}
+        raise MeasurementError(f"operating point lacks {len(missing)} values, {missing[0]} first")
+    sums = {}
+    for name, path in names.items():
+        role = roles[name][0]
+        gm, gds = sums.get(role, (0.0, 0.0))
+        sums[role] = (gm + printed[f"{path}[gm]"] / HALVES, gds + printed[f"{path}[gds]"] / HALVES)
+    return sums
 
 
 def loaded_f0(tester, fcode, qcode, nodes):
@@ -59,12 +61,10 @@ def design_point(tester, fcode, qcode, f0, q):
     """u, Co, Ct and the conductances at the trimmed codes. Co and Ct come from the shift of f0 when
     a small capacitor is added at the core's outputs or inputs, since w0^2 goes as 1/(Co Ct)."""
     values = operating_point(tester, fcode, qcode)
-    gm1 = values["m1n"][0] + values["m1p"][0]
-    gd1 = values["m1n"][1] + values["m1p"][1]
-    gm4 = values["m4n"][0] + values["m4p"][0]
-    gd4 = values["m4n"][1] + values["m4p"][1]
-    gm5n, gm5p = values["m5n"][0], values["m5p"][0]
-    gd5 = values["m5n"][1] + values["m5p"][1]
+    gm1, gd1 = values["inv1"]
+    gm4, gd4 = values["cross"]
+    gm5n, gm5p = values["shorted_n"][0], values["shorted_p"][0]
+    gd5 = values["shorted_n"][1] + values["shorted_p"][1]
     gf = values["mnf"][1] + values["mpf"][1] + 1 / FLOOR_OHMS
     go = gd1 + gd4 + gd5 + gm5n + gm5p - gm4
 

@@ -1,4 +1,6 @@
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -29,6 +31,39 @@ def peak_frequency(tester, fcode, qcode):
     fine = np.linspace(center * (1 - PEAK_SPAN), center * (1 + PEAK_SPAN), PEAK_POINTS)
     frequency, _ = response.peak(fine, tester.response(fcode, qcode, fine))
     return frequency
+
+
+def core_roles(netlist):
+    """Role and model of each device of the core, found by where it connects, since the schematic
+    names its devices and the extracted core does not. Roles: inv1 (INV1, INV2), neutralization,
+    cross (INV3, INV4), shorted_n and shorted_p (INV5, INV6), mnf, mpf and floor. Dummies tied to a
+    rail get none."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    if ".subckt biquad" not in text:
+        raise MeasureError(f"{netlist} holds no biquad")
+    body = text.split(".subckt biquad", 1)[1].split(".ends", 1)[0]
+    roles = {}
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        model = next((word for word in words[1:] if word in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")), None)
+        if not words or not words[0].lower().startswith("x") or model is None:
+            continue
+        name = words[0].lower()
+        drain, gate, source = (word.lower() for word in words[1:4])
+        if model == "rppd":
+            roles[name] = ("floor", model)
+        elif gate in ("xp", "xn"):
+            roles[name] = ("neutralization" if drain == source else "inv1", model)
+        elif gate in ("outp", "outn"):
+            shorted = "shorted_n" if model == "sg13_lv_nmos" else "shorted_p"
+            roles[name] = (shorted if gate == drain or gate == source else "cross", model)
+        elif gate == "vcn":
+            roles[name] = ("mnf", model)
+        elif gate == "vcp":
+            roles[name] = ("mpf", model)
+    if not roles:
+        raise MeasureError(f"no core devices found in {netlist}")
+    return roles
 
 
 def main(body):
