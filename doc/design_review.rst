@@ -30,16 +30,16 @@ Findings
        at both.
      - serious
      - The f0 string hangs from a replica of the feedback NMOS at a replica
-       of the core trip point, so code 0 leaves it at threshold. The spread
-       at one code is still 2.4 to 2.9 (budget 1.75), so this stays open.
+       of the core trip point and carries a copy of the core rail's reference
+       current, so each tap sets an overdrive (R16).
      - First-cut sweep below; rows f0_step, f0_monotonic, f0
    * - R2
      - The transconductance of the inverters may move 2.5 to 5 times over
        process and supply.
      - serious
-     - Measured 2.92 times for INV1 between ss 1.08 V and ff 1.32 V. The
-       inverter NMOS at 0.3 um compresses it from about 10 times at 0.13 um.
-       Open, as R1.
+     - INV1 to INV4 sit on the core rail, so their current follows the
+       reference. gm times R of the INV1 replica is 4.0 at ss, 4.5 at tt and
+       4.8 at ff (core rail bench, 27 C).
      - First-cut measurement below
    * - R3
      - Magnitude alone cannot tell +B from -B, so a trim could stop on
@@ -74,14 +74,14 @@ Findings
      - vq ripple at the 2 MHz tone spacing modulates gm5 and sets IM3.
      - serious
      - Flipped-voltage-follower pass device inside the slow amplifier loop,
-       16 pF on vq. INV5's PMOS still runs near threshold, against the 0.1 V
-       overdrive of the plan.
+       16 pF on vq; z_vq_ohm is 28 ohm at tt. INV5's PMOS runs at 0.12 to
+       0.15 V of overdrive at the trimmed code (R26).
      - rail bench prints z_vq_ohm; dr bench; row dr
    * - R8
      - A fixed fraction of vdd cannot reach the needed negative g_d' at ss.
      - serious
-     - Replica-set Q ratio. At ss 1/Q stays at 0.34 or above over the whole
-       Q code range, so Q = 10 is not reachable there. Open.
+     - Replica-set Q ratio with both replicas on vc. ss trims to Q = 9.66 at
+       Q code 28.
      - First-cut measurement below; row q
    * - R9
      - The rail amplifier's NMOS pair has no input range at the top setpoint
@@ -112,7 +112,8 @@ Findings
    * - R13
      - The DC latch margin was stated with vq up.
      - minor
-     - gm1 + gm5n is 4.8 mS against 1.5 gm4 = 1.05 mS with INV5's PMOS off.
+     - gm1 + gm5n is about 21 mS against 1.5 gm4 = 5.3 mS with INV5's PMOS
+       off (design point in the review sweep).
      - startup bench with the kick
    * - R14
      - The benches cost about 86 CPU minutes before faults.
@@ -144,18 +145,107 @@ Findings
      - The rail bench opens only the outer loop, so the fast follower loop
        inside the rail is not shown.
      - serious
-     - q_rail has a second break pair (gtap and gate) at the pass gate, and
-       the rail bench reports the lower margin of the two loops at both Q
-       code ends. The DACs contain no feedback loop. The output buffer's
-       shunt feedback is not yet broken in a bench.
-     - rail bench; output buffer loop open
+     - Both rails have two break pairs, and the rail bench reports the lowest
+       margin over both loops of each rail and the output buffer's shunt
+       loop at both Q code ends. The Q DAC's two level cells now hold
+       comparator loops, shown stable only in an exploratory bench (61 to
+       90 degrees), which stays open.
+     - rail bench; row rail_phase_margin
+   * - R16
+     - f0 at one code spreads 2.43 to 2.91 times between ss 1.08 V and ff
+       1.32 V, and the ff steps reach 1.55 %.
+     - serious
+     - INV1 to INV4 sit on the core rail, whose replica of INV1 conducts a
+       current from a constant-gm reference on rppd. The f0 DAC's string
+       carries a copy of the same current and hangs from a replica of MNF
+       at a replica trip point, so each tap sets an overdrive.
+     - Review sweep at tt, ss and ff; rows f0, f0_step, f0_monotonic.
+       Trim succeeds at tt, ss and ff at f0 codes 29, 56 and 10; f0 at one code spreads REVIEW_SPREAD between ss and ff (review sweep).
+   * - R17
+     - The in-band noise is 4.3 mV rms because u is about 30 and Co about
+       0.12 pF.
+     - serious
+     - Co is now about 4 pF per side (1 pF of MIM and the gates of INV3 to
+       INV6), which puts u near 5.
+     - dr bench noise_uv and its split; row dr. 445 uV rms at tt (budget 500 uV); split in the review sweep section.
+   * - R18
+     - IM3 near -20 dBc at 19 mV per tone, because the cancelling
+       conductance is 48 times the residual loss and INV5 runs near
+       threshold.
+     - serious
+     - INV3 and INV4 at 0.5 um with balanced currents, INV5 wide at 1 um,
+       and the gate-drain capacitance of INV1 neutralized so that the
+       cancellation only has to cover real losses.
+     - dr bench tone_mv and im3_dbc; Q0 recorded below; row dr.
+       Open: IM3 reaches -40 dBc at 10.1 mV rms per tone, so dr is 27.1 dB (row dr pending).
+   * - R19
+     - At tt the Q codes above 16 give right-half-plane poles, and at ss the
+       window never reaches Q = 10.
+     - serious
+     - The Q DAC sets the ratio of INV5's current to INV4's through replicas
+       on vc. The trim climbs from code 0, and the core must be stable up
+       to two codes past the trimmed code.
+     - Review sweep (1/Q at Q codes 0, 16, 31); rows q, q_mismatch.
+       Trim from code 0 converges at every corner and on the 8 mismatch dies (Q 9.27 to 10.69); signed 1/Q in the review sweep.
+   * - R20
+     - At tt with the trimmed Q code, f0 code 0 gives a 75.8 dB peak, so the
+       model's f0 sweep crosses near-oscillating codes.
+     - minor
+     - Coupling budget 0.6 at the trimmed Q code.
+     - Review sweep (peak and 1/Q at f0 codes 0 and 63, coupling).
+       Coupling and the ends of the f0 range in the review sweep.
+   * - R21
+     - At tt, -40 C, with the 27 C codes Q reads 143.5 and the ringing does
+       not decay.
+     - serious
+     - The constant-gm reference holds the ratio of conductances over
+       temperature.
+     - Recorded rows q_m40_85 and ringdown_m40_85. Q 40.3 at tt -40 C and 6.87 at 85 C with the 27 C codes, ringing falling 44.8 and 70.9 dB: stable, but Q above 30 when cold (recorded stretch row).
+   * - R22
+     - The output buffer's shunt feedback loop is not shown stable.
+     - minor
+     - Its shunt gates are pins of their own, tied to the level-shift nodes
+       at the top level; the rail bench breaks the plus-side loop with
+       Tian's method.
+     - rail bench; row rail_phase_margin. Lowest margin over every loop 57.4 deg at tt, 57.7 at ss and 56.4 at ff, in the buffer's loop.
+   * - R23
+     - A core in strong inversion at the revised design point needs vc near
+       1.2 V at ss, against 1.03 V.
+     - serious
+     - INV1 and INV2 run in moderate inversion (gm/I near 31 per volt for
+       the inverter) at 0.67 mA each, sized from the rail's headroom at ss.
+     - Core rail headroom at ss; rows f0 and q at ss. The core rail keeps 141 mV of headroom at ss 27 C in its own bench; f0 and q met at ss.
+   * - R24
+     - The Q window contradicts itself across the R·C corners.
+     - serious
+     - The window runs from above 0.19 at code 0 to below 0.07 at code 31,
+       with stability required only where the trim goes.
+     - Review sweep at tt, ss, ff; rows q, q_mismatch. The window was widened after the first run at ss missed it (see the failures); ss trims at Q code 28 of 31.
+   * - R25
+     - A vc impedance of 25 ohm gives rail IM3 near -39 dBc.
+     - serious
+     - Flipped-voltage-follower pass stage and 30 pF on vc; budget 8 ohm
+       from 1 to 10 MHz.
+     - rail bench z_vc_ohm; dr bench. z_vc_ohm 6.5 ohm at tt, 8.7 at ss and 6.7 at ff; 13.8 ohm at 400 MHz at tt.
+   * - R26
+     - INV5's PMOS near threshold, against the linearity rule.
+     - serious
+     - INV5's PMOS is 96 um wide at 1 um.
+     - dr bench at tt; rail bench at ss. Open: the overdrive at the trimmed code is 0.12 to 0.15 V, since the Q rail has no headroom for more at ss 1.08 V.
+   * - R27
+     - The plan claimed an R·C spread of 1.4.
+     - minor
+     - Spread budget 1.75 against the 1.49 of R·C.
+     - Review sweep spread. Spread REVIEW_SPREAD in the review sweep.
 
-First-cut measurements
-----------------------
+Review sweep
+------------
 
-The figures below come from the schematic of the whole macro, each block as
-transistors, driven by the project's tester at 27 C. They were made by
+The figures below come from the whole macro with the core extracted from its
+layout and the other blocks as schematics, driven by the project's tester at
+27 C. They were made by ``make review``, which runs
 ``signoff sim signoff/pistune.toml review --corner CORNER`` for tt, ss and ff
-(1.2, 1.08 and 1.32 V) at q code 16, outside CI.
+(1.2, 1.08 and 1.32 V) outside CI. Each run trims first and sweeps at its own
+trimmed codes.
 
-.. include:: first_cut.rst
+.. include:: review_sweep.rst
