@@ -160,7 +160,7 @@ Findings
        carries a copy of the same current and hangs from a replica of MNF
        at a replica trip point, so each tap sets an overdrive.
      - Review sweep at tt, ss and ff; rows f0, f0_step, f0_monotonic.
-       Trim succeeds at tt, ss and ff at f0 codes 29, 56 and 10; f0 at one code spreads REVIEW_SPREAD between ss and ff (review sweep).
+       Trim succeeds at tt, ss and ff at f0 codes 29, 56 and 10; the review sweep at tt, ss and ff was started but not completed, so the spread is not recorded yet.
    * - R17
      - The in-band noise is 4.3 mV rms because u is about 30 and Co about
        0.12 pF.
@@ -236,7 +236,7 @@ Findings
      - The plan claimed an R·C spread of 1.4.
      - minor
      - Spread budget 1.75 against the 1.49 of R·C.
-     - Review sweep spread. Spread REVIEW_SPREAD in the review sweep.
+     - Review sweep spread; not completed in this revision.
 
 Review sweep
 ------------
