@@ -233,26 +233,34 @@ Divider current through the tap tree
 Open failures
 -------------
 
-f0 spread over corners
-   At one code, f0 at ss 1.08 V against ff 1.32 V (27 C) differs by 2.4 to
-   2.9, against a budget of 1.75. ss reaches only 195.6 MHz at code 63, and
-   ff gives 236.9 MHz at code 0 (first-cut sweep). Cause: INV1's gm at its
-   trip point changes from 2.36 mS at ss to 6.88 mS at ff, and the
-   capacitors move with it. Not fixed in the first cut.
+The figures below come from ``signoff run signoff/pistune.toml`` on a copy of
+commit 3f83b17, with the core extracted from its layout and the other blocks
+as schematics.
 
-Q = 10 unreachable at ss
-   At ss 1.08 V, 27 C, 1/Q stays at 0.34 or above over the whole Q code
-   range (first-cut sweep), because gm4 falls with the other conductances
-   while w0 Co does not. Not fixed in the first cut.
+Dynamic range of 27 dB
+   The first cut's 13 dB rose to 27.1 dB at tt (attempt 1 of the revision):
+   the in-band noise fell to 445 uV rms, inside its 500 uV budget, but IM3
+   reaches -40 dBc at only 10.1 mV rms per tone (-19.6 dBc at 2 mV of input,
+   -34.1 dBc at 1 mV). Cause, not yet confirmed by a run: the cancellation
+   covers most of the loss (large Q/Q0), and INV5's PMOS runs at 0.12 to
+   0.15 V of overdrive, where its current is far from linear. Not fixed.
+
+Loop gain at ss, -40 C
+   The rail bench at ss found one loop whose gain never crosses unity, so it
+   printed no phase margin there. The Q DAC's design runs saw the low-Q level
+   cell and vq pinned near vdd at ss -40 C, which is the likely cause; not
+   yet checked in the rail bench.
+
+Start-up and code sweeps slower than the time-out
+   The 20 us start-up transients at tt and ss, the 0 C start-up runs and the
+   64-code sweep at ss -40 C ran longer than the 30 minute time-out of the
+   whole run, on the extracted core with 554 devices. Not fixed.
+
+Lowest f0 step at tt
+   The step between f0 codes 0 and 1 was 1.504 %, over the 1.5 % limit.
+   Fix: the lowest 24 string segments up to 12 % shorter, 1.335 % in a check
+   of codes 0 to 2 and 28 to 31; the whole sweep has not been rerun.
 
 Feedback PMOS carries little of gf
-   At typical, with the codes trimmed, MPF conducts 1.4 uS against 32 uS in
-   MNF and 10 uS in the floor resistor. Its bulk sits at vdd while its source
-   is near 0.5 V, so body effect raises its threshold to about the trip point,
-   and V_CP cannot go below vss. Not changed in the first cut.
-
-Dynamic range of 13 dB
-   The dr bench gives 4.3 mV rms of in-band output noise and IM3 near -20 dBc
-   at 19 mV rms per tone. Cause: a passband gain of about 48 dB, set by
-   u times Q, amplifies the core's own noise, and the cancelled conductances
-   depend on the signal level. Not fixed in the first cut.
+   MPF carries about 0.1 % of gf, since its source sits at the trip point and
+   V_CP cannot go below vss. Not changed.
