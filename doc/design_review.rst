@@ -241,11 +241,10 @@ Findings
 Review sweep
 ------------
 
-The figures below come from the whole macro with the core extracted from its
-layout and the other blocks as schematics, driven by the project's tester at
-27 C. They were made by ``make review``, which runs
+The sweep of the revised macro (``make review``, which runs
 ``signoff sim signoff/pistune.toml review --corner CORNER`` for tt, ss and ff
-(1.2, 1.08 and 1.32 V) outside CI. Each run trims first and sweeps at its own
-trimmed codes.
+outside CI) has not been completed yet. The tables below are still those of
+the first cut: the schematic of the whole macro with the core on vdd, at
+q code 16 and 27 C.
 
 .. include:: review_sweep.rst
