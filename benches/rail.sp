@@ -106,14 +106,22 @@ foreach code $codes
     let t = -1/(1-1/(2*({$pa}.ia*vb - {$pa}.va*ib) + {$pa}.va + ib))
     let tm = mag(t)
     let tp = 180/pi*cph(t)
-    meas ac ugf when tm=1 fall=1
-    meas ac phase find tp at=ugf
-    let pm = 180 + phase
-    echo "loop $loop, qcode $code: unity gain $&ugf Hz, phase margin $&pm deg"
-    if pm < $worst_pm
-      set worst_pm = "$&pm"
-      set worst_ugf = "$&ugf"
-      set worst_loop = "$loop"
+    * a loop whose gain stays below unity at every frequency has no crossover and
+    * so no phase margin: it is stable by the small-gain theorem (a rail in dropout,
+    * its pass device in triode); any other loop must cross, or its measure fails
+    let tmax = vecmax(tm)
+    if tmax < 1
+      echo "loop $loop, qcode $code: gain below unity at every frequency (largest $&tmax), no crossover"
+    else
+      meas ac ugf when tm=1 fall=1
+      meas ac phase find tp at=ugf
+      let pm = 180 + phase
+      echo "loop $loop, qcode $code: unity gain $&ugf Hz, phase margin $&pm deg"
+      if pm < $worst_pm
+        set worst_pm = "$&pm"
+        set worst_ugf = "$&ugf"
+        set worst_loop = "$loop"
+      end
     end
   end
 end

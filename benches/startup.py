@@ -7,7 +7,8 @@ from pistune import bench, measure
 from pistune.tester import Tester
 
 RAMP = 1e-6
-STOP = 20e-6
+# past the 10 us limit, so that a late arrival is still measured
+STOP = 12e-6
 KICK = (0.5e-6, 2e-9)
 KICK_VOLTS = 1e-3
 RAIL_TOLERANCE = 0.01

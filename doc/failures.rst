@@ -163,6 +163,23 @@ Output buffer shunt loop at 39 degrees
    drain as the dominant pole, which gives 56 to 59 degrees near 240 MHz
    over the corners in a bench of the buffer alone.
 
+Core locked into a limit cycle after power-up
+   The startup bench at tt never settled in the sign-off run of 3f83b17: the
+   outputs swung 1.2 V differential at 160 MHz until the run timed out. The
+   core alone on ideal rails did the same after a 0.1 V input kick at the
+   trimmed codes, while a 20 mV kick decayed. The damping of a forced swing
+   at a fixed common mode stayed positive, but under a large swing the mean
+   of the outputs rose by 85 mV, and 35 mV above the trip point the
+   small-signal damping was already negative. Cause: INV5's 4 um NMOS left
+   its conductance to the PMOS, which fell by 6 mS/V as the common mode rose,
+   while that of INV4, NMOS-heavy, grew by as much. Fix: INV3 and INV4 at a
+   p/n of 3.7 (34.5 and 129 um) and INV5 and INV6 with a 20 um NMOS beside a
+   64 um PMOS, each with its conductance minimum against the common mode near
+   the trip point. The net conductance now moves by less than 0.1 mS over
+   0.1 V of common mode, against 0.43 mS over 35 mV before, and kicks of up
+   to 0.8 V decay at Q near 20 at tt, ss and ff from -40 to 85 C. INV5 and
+   INV6 at 0.5 um, tried first, locked again at 0 C and at ss -40 C.
+
 Rail bench read loop probes as variables
    ``vp_$loop#branch`` was parsed as the variable ``loop#branch``. Fix:
    ``i(vp_$loop)``. The impedance figures of vq were also read from a plot

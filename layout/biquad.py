@@ -9,10 +9,10 @@ SIZES = {
     "dp": dict(w=120.0, l=0.2, ng=30),
     "mnf": dict(w=12.0, l=1.0, ng=3),
     "mpf": dict(w=2.0, l=2.0, ng=1),
-    "m3n": dict(w=37.5, l=0.5, ng=15),
-    "m3p": dict(w=96.0, l=0.5, ng=15),
-    "m5n": dict(w=4.0, l=1.0, ng=2),
-    "m5p": dict(w=96.0, l=1.0, ng=24),
+    "m3n": dict(w=34.5, l=0.5, ng=15),
+    "m3p": dict(w=129.0, l=0.5, ng=15),
+    "m5n": dict(w=20.0, l=1.0, ng=4),
+    "m5p": dict(w=64.0, l=1.0, ng=16),
     "rf0": dict(w=0.5, l=50.0),
     "cd": dict(w=26.0, l=26.0),
     "co": dict(w=26.0, l=26.0),
@@ -161,8 +161,8 @@ def nwell(cell, row, y1, y2):
 def band(y0, wn, gap, wp):
     yn = y0 + 1.2
     yp = yn + wn + gap
-    return dict(y0=y0, yn=yn, yp=yp, top=yp + wp + 0.65, well=(yp - 0.4, yp + wp + 1.45),
-                gate=(yn + wn + 0.32, yp - 0.32))
+    top = yp + wp + 0.65
+    return dict(y0=y0, yn=yn, yp=yp, top=top, well=(yp - 0.4, top + 0.8), gate=(yn + wn + 0.32, yp - 0.32))
 
 
 def roles_alternate(ng, even, odd):
@@ -172,6 +172,10 @@ def roles_alternate(ng, even, odd):
 def device(name):
     size = SIZES[name]
     return size["l"], size["w"] / size["ng"], size["ng"]
+
+
+def finger(*names):
+    return max(device(name)[1] for name in names)
 
 
 # half core, drawn for the n side (x >= 0) and mirrored for the p side
@@ -185,7 +189,8 @@ def trunk(cell, x, y1, y2):
 
 
 # inv1 / inv2
-b1 = band(0.0, 4.0, 1.3, 4.0)
+BAND_SPACE = 1.85
+b1 = band(0.0, finger("m1n"), 1.3, finger("m1p"))
 l, f, ng = device("m1n")
 inv_n = finger_row(half, "nmos", 5.0, b1["yn"], l, f, ng, roles_alternate(ng, "rail", "out"), b1["y0"] + 0.3, True)
 l, f, ng = device("m1p")
@@ -200,7 +205,11 @@ bar_to(half, inv_p, "out", OUT_TRUNK)
 gate1 = sum(b1["gate"]) / 2
 
 # neutralization copies and the feedback pair
-b2 = band(13.0, 4.0, 2.2, 4.0)
+# inv3 and inv4 share the band on the axis. Their pmos sits 1.3 um over their nmos and ends at the
+# ntap bus, so the band grows above the other pmos rows when it is the taller one.
+n_height = finger("dn", "mnf", "m3n")
+p_height = max(finger("dp", "mpf"), finger("m3n") + 1.3 + finger("m3p") - n_height - 2.2)
+b2 = band(b1["top"] + BAND_SPACE, n_height, 2.2, p_height)
 l, f, ng = device("dn")
 neut_n = finger_row(half, "nmos", 17.0, b2["yn"], l, f, ng, ["other"] * (ng + 1), b2["y0"] + 0.3, True)
 l, f, ng = device("dp")
@@ -212,7 +221,7 @@ mnf = finger_row(half, "nmos", 42.0, b2["yn"], l, f, ng, roles_alternate(ng, "in
 l, f, ng = device("mpf")
 mpf = finger_row(half, "pmos", 42.0, b2["yp"], l, f, ng, roles_alternate(ng, "in", "out"), b2["top"] + 0.3, False)
 nwell(half, mpf, b2["well"][0], b2["well"][1])
-vcn_y = b2["yn"] + 4.0 + 0.45
+vcn_y = b2["yn"] + finger("mnf") + 0.45
 vcp_y = b2["yp"] - 0.45
 box(half, METAL[1], mnf["gates"][0] - 0.3, vcn_y - 0.2, mnf["gates"][-1] + 0.3, vcn_y + 0.2)
 box(half, METAL[1], mpf["gates"][0] - 0.3, vcp_y - 0.2, mpf["gates"][-1] + 0.3, vcp_y + 0.2)
@@ -224,7 +233,7 @@ for row in (mnf, mpf):
         bar_to(half, row, role, 49.3)
 
 # inv5 / inv6 in their own vq well
-b3 = band(27.0, 2.0, 1.3, 4.0)
+b3 = band(b2["top"] + BAND_SPACE, finger("m5n"), 1.3, finger("m5p"))
 l, f, ng = device("m5n")
 self_n = finger_row(half, "nmos", 5.0, b3["yn"], l, f, ng, roles_alternate(ng, "rail", "out"), b3["y0"] + 0.3, True)
 l, f, ng = device("m5p")
@@ -232,14 +241,14 @@ self_p = finger_row(half, "pmos", 5.0, b3["yp"], l, f, ng, roles_alternate(ng, "
 nwell(half, self_p, *b3["well"])
 box(half, METAL[1], OUT_TRUNK - 0.2, b3["gate"][0], self_p["gates"][-1] + 0.3, b3["gate"][1])
 taps(half, 0.0, VSS_TRUNK + 0.3, b3["y0"], "p")
-taps(half, 0.0, 43.0, b3["top"], "n")
+taps(half, 0.0, self_p["x2"] + 0.6, b3["top"], "n")
 bar_to(half, self_n, "out", OUT_TRUNK)
 bar_to(half, self_p, "out", OUT_TRUNK)
 gate3 = sum(b3["gate"]) / 2
 
 # floor resistor, laid along x
 rf = SIZES["rf0"]
-rf_y = 38.5
+rf_y = b3["top"] + 2.35
 rf_x = 4.5
 pcell(half, "rppd", {"w": fmt(rf["w"]), "l": fmt(rf["l"]), "b": 0}, pya.DCplxTrans(1, 90, False, rf_x + rf["l"], rf_y))
 rf_mid = rf_y + rf["w"] / 2
@@ -360,7 +369,7 @@ MIRROR = pya.DCplxTrans(1, 180, True, 0, 0)
 top.insert(pya.DCellInstArray(half.cell_index(), pya.DCplxTrans()))
 top.insert(pya.DCellInstArray(half.cell_index(), MIRROR))
 
-CAP_BASE = 48.1
+CAP_BASE = b3["top"] + 11.95
 rows, track = cross_pair(top)
 for bars in rows:
     stack(top, -OUT_TRUNK, bars["drain_a"], 2, 3)   # m3 drain: outp
@@ -371,7 +380,7 @@ for x, y in ((OUT_TRUNK, track["a"]), (-OUT_TRUNK, track["b"])):
     stack(top, x, y, 2, 3)
 
 # neutralization crossings on metal4
-for side, y in ((-1, 21.0), (1, 22.0)):
+for side, y in ((-1, vcp_y + 1.05), (1, vcp_y + 2.05)):
     stack(top, side * OTHER_STUB, y, 3, 4)
     stack(top, -side * OUT_TRUNK, y, 3, 4)
     box(top, METAL[4], side * OTHER_STUB, y - 0.2, -side * OUT_TRUNK, y + 0.2)
