@@ -173,8 +173,9 @@ Findings
        conductance is 48 times the residual loss and INV5 runs near
        threshold.
      - serious
-     - INV3 and INV4 at 0.5 um with balanced currents, INV5 wide at 1 um,
-       and the gate-drain capacitance of INV1 neutralized so that the
+     - INV3 and INV4 at 0.5 um, INV5 and INV6 at 1 um, each with its
+       conductance minimum against the output common mode near the trip
+       point, and the gate-drain capacitance of INV1 neutralized so that the
        cancellation only has to cover real losses.
      - dr bench tone_mv and im3_dbc; Q0 recorded below; row dr.
        Open: IM3 reaches -40 dBc at 10.1 mV rms per tone, so dr is 27.1 dB (row dr pending).
@@ -230,8 +231,12 @@ Findings
    * - R26
      - INV5's PMOS near threshold, against the linearity rule.
      - serious
-     - INV5's PMOS is 96 um wide at 1 um.
-     - dr bench at tt; rail bench at ss. Open: the overdrive at the trimmed code is 0.12 to 0.15 V, since the Q rail has no headroom for more at ss 1.08 V.
+     - INV5's PMOS is 64 um wide at 1 um beside a 20 um NMOS, which carries
+       part of the conductance and lets vq sit higher.
+     - dr bench at tt; rail bench at ss. At tt the trimmed code puts vq at
+       0.983 V and INV5's PMOS at 0.26 V of overdrive (operating point of
+       the schematic core at the rails of the startup bench). The 96 um
+       PMOS of the previous sizing ran at 0.12 to 0.15 V.
    * - R27
      - The plan claimed an R·C spread of 1.4.
      - minor

@@ -173,12 +173,21 @@ Core locked into a limit cycle after power-up
    small-signal damping was already negative. Cause: INV5's 4 um NMOS left
    its conductance to the PMOS, which fell by 6 mS/V as the common mode rose,
    while that of INV4, NMOS-heavy, grew by as much. Fix: INV3 and INV4 at a
-   p/n of 3.7 (34.5 and 129 um) and INV5 and INV6 with a 20 um NMOS beside a
+   p/n of 3.7 (39 and 144 um) and INV5 and INV6 with a 20 um NMOS beside a
    64 um PMOS, each with its conductance minimum against the common mode near
    the trip point. The net conductance now moves by less than 0.1 mS over
    0.1 V of common mode, against 0.43 mS over 35 mV before, and kicks of up
    to 0.8 V decay at Q near 20 at tt, ss and ff from -40 to 85 C. INV5 and
    INV6 at 0.5 um, tried first, locked again at 0 C and at ss -40 C.
+
+Extracted core missed Q at ss after the rebalance
+   With INV3 and INV4 first at 34.5 and 129 um, the schematic trimmed at
+   every corner, but the extracted core at ss ended at Q code 31 with
+   Q = 7.94 and f0 code 58 (``signoff run signoff/biquad.toml``), since the
+   larger devices and their wiring add output capacitance, which lowers u
+   and f0. Fix: INV3 and INV4 11 % wider and the f0 string current from
+   0.15 to 0.17 of the reference unit. The extracted core then trims at f0
+   codes 27, 55 and 9 and Q codes 13, 26 and 5 at tt, ss and ff.
 
 Rail bench read loop probes as variables
    ``vp_$loop#branch`` was parsed as the variable ``loop#branch``. Fix:

@@ -35,12 +35,12 @@ xrf0p outp xp vss rppd w=0.5u l=50u
 xrf0n outn xn vss rppd w=0.5u l=50u
 
 * cross-coupled inv3 and inv4 on the core rail: negative differential conductance
-* 0.5 um, gm4 near 3.6 mS. p/n of 3.7 puts the minimum of gm4 against the output common mode at
+* 0.5 um, gm4 near 4 mS, enough for the extracted core to reach Q = 10 at ss. p/n of 3.7 puts the minimum of gm4 against the output common mode at
 * the core's trip point, so that a common-mode shift under large swing moves gm4 only in second order.
-xm3n outp outn vss vss sg13_lv_nmos w=34.5u l=0.5u ng=15
-xm3p outp outn vc vc sg13_lv_pmos w=129u l=0.5u ng=15
-xm4n outn outp vss vss sg13_lv_nmos w=34.5u l=0.5u ng=15
-xm4p outn outp vc vc sg13_lv_pmos w=129u l=0.5u ng=15
+xm3n outp outn vss vss sg13_lv_nmos w=39u l=0.5u ng=15
+xm3p outp outn vc vc sg13_lv_pmos w=144u l=0.5u ng=15
+xm4n outn outp vss vss sg13_lv_nmos w=39u l=0.5u ng=15
+xm4p outn outp vc vc sg13_lv_pmos w=144u l=0.5u ng=15
 
 * self-shorted inv5 and inv6 on the q rail
 * own n-well with bulk at vq. The nmos is sized with the pmos so that gm5 too has its minimum against

@@ -36,7 +36,7 @@ xi5n b5b fcode5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xi5p b5b fcode5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * string current
-* the wide diodes divide each 11 ua unit by eight, and the string source takes 0.15 of that
+* the wide diodes divide each 11 ua unit by eight, and the string source takes 0.17 of that
 * The string source runs near weak inversion because it has only about 0.17 v across it at ss and 1.08 v.
 xbp nlow pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8  $ core rail pbias unit
 xbnd nlow nlow vss vss sg13_lv_nmos w=16u l=2u ng=8
@@ -44,9 +44,9 @@ xbn cascode nbias vss vss sg13_lv_nmos w=16u l=1u ng=4  $ core rail nbias unit
 * the cascode holds the unit near 0.45 v from the core rail and keeps the string current independent of vdd
 xbc plow vc cascode vss sg13_lv_nmos w=4u l=0.5u
 xbpd plow plow vdd vdd sg13_lv_pmos w=64u l=2u ng=16
-xsrc t63 plow vdd vdd sg13_lv_pmos w=9.7u l=2u ng=2  $ 1.67 ua
+xsrc t63 plow vdd vdd sg13_lv_pmos w=11.2u l=2u ng=2  $ 1.92 ua
 * the sink returns the string current, which would otherwise pull up the trip replica
-xsnk trip nlow vss vss sg13_lv_nmos w=2.43u l=2u  $ 1.67 ua
+xsnk trip nlow vss vss sg13_lv_nmos w=2.8u l=2u  $ 1.92 ua
 
 * trip replica
 * one finger each of inv1, self-shorted on the core rail

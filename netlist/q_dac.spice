@@ -4,8 +4,8 @@
 
 * inv4 replica
 * 2 of the 15 inv4 fingers on vc, self-shorted at the core's trip point
-xr4n vo vo vss vss sg13_lv_nmos w=4.6u l=0.5u ng=2
-xr4p vo vo vc vc sg13_lv_pmos w=17.2u l=0.5u ng=2
+xr4n vo vo vss vss sg13_lv_nmos w=5.2u l=0.5u ng=2
+xr4p vo vo vc vc sg13_lv_pmos w=19.2u l=0.5u ng=2
 
 * high-q end level
 * The inv5 replica runs with gate and drain at vo, as in the core, into inv4 nmos fingers
@@ -13,7 +13,7 @@ xr4p vo vo vc vc sg13_lv_pmos w=17.2u l=0.5u ng=2
 * fraction of the inv4 current, here 1/11 per finger or 0.10 for the whole devices.
 xpa v5a ga vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
 xr5a da vo v5a v5a sg13_lv_pmos w=44u l=1u ng=11
-xda da da vss vss sg13_lv_nmos w=2.3u l=0.5u ng=1
+xda da da vss vss sg13_lv_nmos w=2.6u l=0.5u ng=1
 * comparator drives the pass gate until da equals vo
 xca1 ma da vss vss sg13_lv_nmos w=4u l=2u ng=2
 xca2 ga vo vss vss sg13_lv_nmos w=4u l=2u ng=2
@@ -25,7 +25,7 @@ xka ga vdd cap_cmim w=32u l=32u  $ 1.5 pf keeps the loop near 10 mhz, below the 
 * 5/2 per finger, 2.7 for the whole devices
 xpb v5b gb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12  $ 50 mv across at ss and 1.08 v
 xr5b db vo v5b v5b sg13_lv_pmos w=8u l=1u ng=2
-xdb db db vss vss sg13_lv_nmos w=11.5u l=0.5u ng=5
+xdb db db vss vss sg13_lv_nmos w=13u l=0.5u ng=5
 * comparator drives the pass gate until db equals vo
 xcb1 mb db vss vss sg13_lv_nmos w=4u l=2u ng=2
 xcb2 gb vo vss vss sg13_lv_nmos w=4u l=2u ng=2
