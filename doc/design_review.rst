@@ -160,14 +160,14 @@ Findings
        carries a copy of the same current and hangs from a replica of MNF
        at a replica trip point, so each tap sets an overdrive.
      - Review sweep at tt, ss and ff; rows f0, f0_step, f0_monotonic.
-       Trim succeeds at tt, ss and ff at f0 codes 29, 56 and 10; the review sweep at tt, ss and ff was started but not completed, so the spread is not recorded yet.
+       Trim succeeds at tt, ss and ff at f0 codes 27, 55 and 9; steps 1.446 % at most at tt and 1.418 % at ff. The review sweep was not completed, so the spread at one code is not recorded yet.
    * - R17
      - The in-band noise is 4.3 mV rms because u is about 30 and Co about
        0.12 pF.
      - serious
      - Co is now about 4 pF per side (1 pF of MIM and the gates of INV3 to
        INV6), which puts u near 5.
-     - dr bench noise_uv and its split; row dr. 445 uV rms at tt (budget 500 uV); split in the review sweep section.
+     - dr bench noise_uv and its split; row dr. 422 uV rms at tt (budget 500 uV); split 28.9 % INV1, 11.6 % INV3 to INV6, about half Rf, the rest the sources.
    * - R18
      - IM3 near -20 dBc at 19 mV per tone, because the cancelling
        conductance is 48 times the residual loss and INV5 runs near
@@ -178,7 +178,7 @@ Findings
        point, and the gate-drain capacitance of INV1 neutralized so that the
        cancellation only has to cover real losses.
      - dr bench tone_mv and im3_dbc; Q0 recorded below; row dr.
-       Open: IM3 reaches -40 dBc at 10.1 mV rms per tone, so dr is 27.1 dB (row dr pending).
+       Open: IM3 reaches -40 dBc at 13.6 mV rms per tone, so dr is 30.16 dB (row dr pending; three attempts in the failures).
    * - R19
      - At tt the Q codes above 16 give right-half-plane poles, and at ss the
        window never reaches Q = 10.
@@ -187,7 +187,7 @@ Findings
        on vc. The trim climbs from code 0, and the core must be stable up
        to two codes past the trimmed code.
      - Review sweep (1/Q at Q codes 0, 16, 31); rows q, q_mismatch.
-       Trim from code 0 converges at every corner and on the 8 mismatch dies (Q 9.27 to 10.69); signed 1/Q in the review sweep.
+       Trim from code 0 converges at every corner and on the 8 mismatch dies (Q 9.52 to 10.64).
    * - R20
      - At tt with the trimmed Q code, f0 code 0 gives a 75.8 dB peak, so the
        model's f0 sweep crosses near-oscillating codes.
@@ -201,14 +201,14 @@ Findings
      - serious
      - The constant-gm reference holds the ratio of conductances over
        temperature.
-     - Recorded rows q_m40_85 and ringdown_m40_85. Q 40.3 at tt -40 C and 6.87 at 85 C with the 27 C codes, ringing falling 44.8 and 70.9 dB: stable, but Q above 30 when cold (recorded stretch row).
+     - Recorded rows q_m40_85 and ringdown_m40_85. Q 16.05 at tt -40 C and 7.94 at 85 C with the 27 C codes, 6.80 to 21.95 over the corners, ringing falling at least 72.8 dB. A large kick at ss -40 C still locks the core (see the crossings).
    * - R22
      - The output buffer's shunt feedback loop is not shown stable.
      - minor
      - Its shunt gates are pins of their own, tied to the level-shift nodes
        at the top level; the rail bench breaks the plus-side loop with
        Tian's method.
-     - rail bench; row rail_phase_margin. Lowest margin over every loop 57.4 deg at tt, 57.7 at ss and 56.4 at ff, in the buffer's loop.
+     - rail bench; row rail_phase_margin. Lowest margin over every loop 57.4 deg at tt, 57.8 at ss and 56.9 at ff, in the buffer's loop.
    * - R23
      - A core in strong inversion at the revised design point needs vc near
        1.2 V at ss, against 1.03 V.
@@ -221,27 +221,92 @@ Findings
      - serious
      - The window runs from above 0.19 at code 0 to below 0.07 at code 31,
        with stability required only where the trim goes.
-     - Review sweep at tt, ss, ff; rows q, q_mismatch. The window was widened after the first run at ss missed it (see the failures); ss trims at Q code 28 of 31.
+     - Review sweep at tt, ss, ff; rows q, q_mismatch. The window was widened after the first run at ss missed it (see the failures); ss trims at Q code 26 of 31, ff at 5.
    * - R25
      - A vc impedance of 25 ohm gives rail IM3 near -39 dBc.
      - serious
      - Flipped-voltage-follower pass stage and 30 pF on vc; budget 8 ohm
        from 1 to 10 MHz.
-     - rail bench z_vc_ohm; dr bench. z_vc_ohm 6.5 ohm at tt, 8.7 at ss and 6.7 at ff; 13.8 ohm at 400 MHz at tt.
+     - rail bench z_vc_ohm; dr bench. z_vc_ohm 6.2 ohm at tt, 8.2 at ss and 6.3 at ff; 13.8 ohm at 400 MHz at tt.
    * - R26
      - INV5's PMOS near threshold, against the linearity rule.
      - serious
      - INV5's PMOS is 64 um wide at 1 um beside a 20 um NMOS, which carries
        part of the conductance and lets vq sit higher.
      - dr bench at tt; rail bench at ss. At tt the trimmed code puts vq at
-       0.983 V and INV5's PMOS at 0.26 V of overdrive (operating point of
-       the schematic core at the rails of the startup bench). The 96 um
-       PMOS of the previous sizing ran at 0.12 to 0.15 V.
+       1.000 V with the outputs at 0.369 V, so INV5's PMOS has about 0.28 V
+       of overdrive (operating point of the startup bench, threshold from
+       the device model at 0.354 V). The 96 um PMOS of the previous sizing
+       ran at 0.12 to 0.15 V. At ss -40 C with the 27 C codes vq is 0.933 V
+       against outputs at 0.424 V, near threshold again (open).
    * - R27
      - The plan claimed an R·C spread of 1.4.
      - minor
      - Spread budget 1.75 against the 1.49 of R·C.
      - Review sweep spread; not completed in this revision.
+
+Schematic and extraction
+------------------------
+
+At the codes that the extracted core trims to at tt (f0 code 27, Q code 13),
+the schematic core gives f0 = 212.66 MHz and Q = 15.6 against 200.40 MHz and
+9.85 extracted (``pistune.trim.characterize`` on both netlists, tt, 27 C), so
+the wiring adds about 12 % to the node capacitance and lowers u. The in-band
+noise of the dr bench at tt is 455.6 uV rms on the schematic (trimmed on the
+schematic) and 422.3 uV rms on the extracted core.
+
+Crossings
+---------
+
+The rail and startup benches were run once outside CI at the crossings of the
+specification's ranges (``make crossings``, ``runs/crossings.toml``), on commit
+9a5f822 with the core extracted from its layout. Each startup run trims at
+27 C first and then ramps the supply at the crossing's own temperature with
+those codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lowest loop margin
+     - Rails settled
+     - Core settled
+   * - ss, wcs passives, 1.08 V, -40 C
+     - 57.8 deg (buffer loop)
+     - none: the core locked into a limit cycle
+     - none
+   * - ff, bcs passives, 1.08 V, 85 C
+     - 55.2 deg (Q rail outer loop)
+     - 1.204 us
+     - 1.655 us
+   * - ss transistors, bcs passives, 1.08 V, 27 C
+     - SFP_RAIL
+     - SFP_RAILS
+     - SFP_CORE
+   * - ff transistors, wcs passives, 1.32 V, 27 C
+     - 45.8 deg (Q rail inner loop at Q code 0)
+     - 1.386 us
+     - not printed
+   * - sf, 1.2 V, 27 C
+     - 57.3 deg
+     - 1.287 us
+     - not printed
+   * - fs, 1.2 V, 27 C
+     - 57.4 deg
+     - 1.972 us
+     - 2.360 us
+
+Two cases are open. At slow and cold the start-up transient with the 27 C
+codes never settled and was stopped after 21 minutes of CPU time. The core
+alone on the rails of that operating point, with vq at 0.933 V, has a
+small-signal 1/Q of 0.056 but locks into a 1.08 V peak-to-peak oscillation
+after a 0.1 V input kick. There the inverters run in weak inversion, and the
+conductance of INV3 and INV4 rises by 0.64 mS when the output common mode
+falls by 75 mV, against 0.1 mS for INV5 and INV6 (see the failures). The same
+case is the ss corner of the rows rail_startup and core_startup. With fast
+transistors and slow passives the inner loop of the Q rail keeps 45.8 degrees
+at Q code 0, which meets the 45 degree row but not the 55 degree budget of the
+plan; the low-Q end now asks vq for about 1.14 V.
 
 Review sweep
 ------------

@@ -195,6 +195,24 @@ Rail bench read loop probes as variables
    that a later sweep had replaced; they are now printed right after their
    own sweep.
 
+Loop gain at ss, -40 C
+   The rail bench at ss printed no phase margin, because the inner loop of
+   the Q rail at Q code 0 never reaches unity gain (at most 0.85): vq is
+   near vdd there and the pass device is in triode. Fix: the bench reports
+   such a loop as having no crossover, stable by the small-gain theorem, and
+   takes the lowest margin over the loops that cross; its measures still
+   fail for any other loop that finds no crossing.
+
+Lowest f0 step at tt
+   The step between f0 codes 0 and 1 was 1.504 %, over the 1.5 % limit.
+   Fix: the lowest 24 string segments up to 12 % shorter.
+
+Start-up transients slower than the time-out
+   The 20 us start-up transients timed out at tt and at 0 C, because the
+   core was oscillating (above) and held the time step near 0.2 ns. Fix:
+   the limit cycle at tt, and the transient stops at 12 us, past the 10 us
+   limit.
+
 Core rail
 ~~~~~~~~~
 
@@ -259,33 +277,37 @@ Divider current through the tap tree
 Open failures
 -------------
 
-The figures below come from ``signoff run signoff/pistune.toml`` on a copy of
-commit 3f83b17, with the core extracted from its layout and the other blocks
-as schematics.
+The figures below come from ``.ci/run`` on a clean clone of commit 9a5f822,
+with the core extracted from its layout and the other blocks as schematics,
+unless a run is named.
 
-Dynamic range of 27 dB
-   The first cut's 13 dB rose to 27.1 dB at tt (attempt 1 of the revision):
-   the in-band noise fell to 445 uV rms, inside its 500 uV budget, but IM3
-   reaches -40 dBc at only 10.1 mV rms per tone (-19.6 dBc at 2 mV of input,
-   -34.1 dBc at 1 mV). Cause, not yet confirmed by a run: the cancellation
-   covers most of the loss (large Q/Q0), and INV5's PMOS runs at 0.12 to
-   0.15 V of overdrive, where its current is far from linear. Not fixed.
+Dynamic range of 30 dB
+   Attempt 1 of the revision gave 27.1 dB at tt (sign-off run of 3f83b17):
+   445 uV rms of noise, -40 dBc IM3 at 10.1 mV rms per tone. Attempt 2, the
+   rebalance of INV3 to INV6 against the common mode, gave 28.6 dB on the
+   schematic (455.6 uV, 12.3 mV per tone). Attempt 3, INV3 and INV4 11 %
+   wider for the extracted core, gives 30.16 dB: 422 uV rms, 13.6 mV per
+   tone, IM3 -27.3 dBc at 2 mV of input and -39.8 dBc at 1 mV. The noise
+   meets its 500 uV budget, so the shortfall of 10 dB is the tone, which
+   should be 70 mV. Cause: the cancelling inverters run near threshold at
+   vc = 0.85 V, where their conductance is exponential in the swing, and
+   the cancellation ratio multiplies their IM3. Half of the noise is Rf's.
+   Not fixed: the row stays open with this analysis.
 
-Loop gain at ss, -40 C
-   The rail bench at ss found one loop whose gain never crosses unity, so it
-   printed no phase margin there. The Q DAC's design runs saw the low-Q level
-   cell and vq pinned near vdd at ss -40 C, which is the likely cause; not
-   yet checked in the rail bench.
+Limit cycle at ss, -40 C
+   With the 27 C codes at ss 1.08 V and -40 C the start-up transient never
+   settles, and the core alone on the rails of that operating point (vq at
+   0.933 V, small-signal 1/Q of 0.056) locks into a 1.08 V peak-to-peak
+   oscillation after a 0.1 V input kick. The inverters there run in weak
+   inversion, and the conductance of INV3 and INV4 rises by 0.64 mS when
+   the output common mode falls by 75 mV, against 0.1 mS for INV5 and
+   INV6, so the balance found at 27 C does not hold. Not fixed.
 
-Start-up and code sweeps slower than the time-out
-   The 20 us start-up transients at tt and ss, the 0 C start-up runs and the
-   64-code sweep at ss -40 C ran longer than the 30 minute time-out of the
-   whole run, on the extracted core with 554 devices. Not fixed.
-
-Lowest f0 step at tt
-   The step between f0 codes 0 and 1 was 1.504 %, over the 1.5 % limit.
-   Fix: the lowest 24 string segments up to 12 % shorter, 1.335 % in a check
-   of codes 0 to 2 and 28 to 31; the whole sweep has not been rerun.
+Q rail inner loop at fast transistors and slow passives
+   At ff with wcs passives, 1.32 V and 27 C, the Q rail's inner loop keeps
+   45.8 degrees at Q code 0, inside the 45 degree row but under the 55
+   degree budget, since the low-Q end of the wider Q window asks vq for
+   about 1.14 V. Not fixed.
 
 Feedback PMOS carries little of gf
    MPF carries about 0.1 % of gf, since its source sits at the trip point and

@@ -21,26 +21,28 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `signoff run signoff/pistune.toml -j 8` on a copy of commit 3f83b17 (77 minutes on 8 cores), with the core extracted from its layout and the other blocks as schematics. The f0 string segments were shortened after that run. The verdict is SIGNOFF FAIL, because some rows timed out or gave no value there; they are listed in `signoff/pending`. `.ci/run` was not run on a clean clone after these changes.
+From `signoff run signoff/pistune.toml` inside `.ci/run` on a clean clone of commit 9a5f822 (8 cores), with the core extracted from its layout and the other blocks as schematics. Later commits changed only documents and `signoff/pending`. The verdict is SIGNOFF OPEN: every unmet row is listed in `signoff/pending`.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
-| f0 after trim, tt / ss / ff at 27 C | 197 to 203 MHz | 200.27 / 200.00 / 199.20 MHz at codes 29 / 56 / 10 | met |
-| f0 with mismatch, 8 dies | 197 to 203 MHz | 198.66 to 200.75 MHz | met |
-| Q after trim, tt / ss / ff | 8 to 12 | 10.43 / 9.66 / 10.12 at Q codes 18 / 28 / 12 | met |
-| Q with mismatch, 8 dies | 8 to 12 | 9.27 to 10.69 | met |
-| Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 14.30 / 7.52, ss 12.02 / 7.87, ff 15.39 / 6.59 | met |
-| ringing fall at 0 and 70 C | at least 20 dB | 69.7 to 83.1 dB | met |
-| selectivity, tt / ss / ff and 4 dies | at least 20 dB | 24.29 / 23.06 / 24.08, dies 23.31 to 24.42 dB | met |
-| power at tt | at most 7.5 mW | 4.035 mW | met |
-| loop phase margin, tt / ff | at least 45 deg | 57.4 / 56.4 deg | met; ss gave no value |
-| f0 steps, tt / ff | at most 1.5 %, at least 0 | 1.504 and 0.926 % / 1.464 and 0.767 % | open (see pending) |
-| start-up, rails and core | at most 10 us | 1.2 to 2.3 us where finished | open (time-outs) |
-| dynamic range at tt | at least 40 dB | 27.14 dB (noise 445 uV, 10.1 mV per tone) | missed |
+| f0 after trim, tt / ss / ff at 27 C | 197 to 203 MHz | 200.40 / 200.07 / 198.81 MHz at codes 27 / 55 / 9 | met |
+| f0 with mismatch, 8 dies | 197 to 203 MHz | 198.79 to 200.50 MHz | met |
+| Q after trim, tt / ss / ff | 8 to 12 | 9.85 / 10.19 / 9.85 at Q codes 13 / 26 / 5 | met |
+| Q with mismatch, 8 dies | 8 to 12 | 9.52 to 10.64 | met |
+| Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 11.33 / 8.35, ss 10.83 / 9.90, ff 12.38 / 7.42 | met |
+| ringing fall at 0 and 70 C | at least 20 dB | 72.8 to 81.2 dB | met |
+| Q at -40 and 85 C (stretch) | 5 to 30 | 6.80 to 21.95 | met |
+| selectivity, tt / ss / ff and 4 dies | at least 20 dB | 23.81 / 23.54 / 23.77, dies 23.39 to 24.51 dB | met |
+| power at tt | at most 7.5 mW | 4.351 mW | met |
+| loop phase margin, tt / ss / ff | at least 45 deg | 57.4 / 57.8 / 56.9 deg | met |
+| largest and smallest f0 step, tt / ff | at most 1.5 %, at least 0 | 1.446 and 0.887 % / 1.418 and 0.742 % | met at tt and ff; the ss sweep timed out |
+| start-up of reference and rails, tt / ff | at most 10 us | 1.518 / 1.325 us | open: the core locks at ss -40 C |
+| start-up of the core, 0 and 70 C | at most 10 us | 1.646 to 2.647 us | met |
+| dynamic range at tt | at least 40 dB | 30.16 dB (noise 422 uV, 13.6 mV per tone) | missed |
 | model f0 | at most 3 % | model not built | open |
-| f0 drift 0 to 70 C (stretch) | at most 12 % | -1.63 to 0.75 % | met |
+| f0 drift 0 to 70 C (stretch) | at most 12 % | -1.82 to 0.83 % | met |
 
-`signoff run signoff/biquad.toml` passes DRC (0 errors), LVS and extraction of the 110 x 117 um core and catches the planted layout fault; its f0 row is met on the extracted core but counts as schematic until the other blocks are drawn.
+`signoff run signoff/biquad.toml` passes DRC (0 errors), LVS and extraction of the 110 x 123 um core and catches the planted layout fault; its f0 row is met on the extracted core but counts as schematic until the other blocks are drawn.
 
 ## Use
 
