@@ -280,17 +280,17 @@ those codes.
      - 1.204 us
      - 1.655 us
    * - ss transistors, bcs passives, 1.08 V, 27 C
-     - SFP_RAIL
-     - SFP_RAILS
-     - SFP_CORE
+     - 57.0 deg (buffer loop)
+     - 1.599 us
+     - 2.199 us
    * - ff transistors, wcs passives, 1.32 V, 27 C
      - 45.8 deg (Q rail inner loop at Q code 0)
      - 1.386 us
-     - not printed
+     - 1.880 us
    * - sf, 1.2 V, 27 C
      - 57.3 deg
      - 1.287 us
-     - not printed
+     - 1.626 us
    * - fs, 1.2 V, 27 C
      - 57.4 deg
      - 1.972 us
