@@ -21,7 +21,7 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `signoff run signoff/pistune.toml` inside `.ci/run` on a clean clone of commit 9a5f822 (8 cores), with the core extracted from its layout and the other blocks as schematics. Later commits changed only documents and `signoff/pending`. The verdict is SIGNOFF OPEN: every unmet row is listed in `signoff/pending`.
+From `signoff run signoff/pistune.toml` inside `.ci/run` on clean clones of commits 9a5f822 and c67e1ad (8 cores, 57 minutes for the spec stage of c67e1ad), with the core extracted from its layout and the other blocks as schematics. The two runs agree; the steps at ss come from the run of c67e1ad, where the ss sweep finished, and later commits changed only documents and `signoff/pending`. The verdict is SIGNOFF OPEN: every unmet row is listed in `signoff/pending`.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
@@ -35,7 +35,7 @@ From `signoff run signoff/pistune.toml` inside `.ci/run` on a clean clone of com
 | selectivity, tt / ss / ff and 4 dies | at least 20 dB | 23.81 / 23.54 / 23.77, dies 23.39 to 24.51 dB | met |
 | power at tt | at most 7.5 mW | 4.351 mW | met |
 | loop phase margin, tt / ss / ff | at least 45 deg | 57.4 / 57.8 / 56.9 deg | met |
-| largest and smallest f0 step, tt / ff | at most 1.5 %, at least 0 | 1.446 and 0.887 % / 1.418 and 0.742 % | met at tt and ff; the ss sweep timed out |
+| largest and smallest f0 step, tt / ss / ff | at most 1.5 %, at least 0 | 1.446 and 0.887 % / 1.353 and 1.172 % / 1.418 and 0.742 % | met |
 | start-up of reference and rails, tt / ff | at most 10 us | 1.518 / 1.325 us | open: the core locks at ss -40 C |
 | start-up of the core, 0 and 70 C | at most 10 us | 1.646 to 2.647 us | met |
 | dynamic range at tt | at least 40 dB | 30.16 dB (noise 422 uV, 13.6 mV per tone) | missed |
