@@ -112,9 +112,11 @@ Findings
    * - R13
      - The DC latch margin was stated with vq up.
      - minor
-     - gm1 + gm5n is about 21 mS against 1.5 gm4 = 5.3 mS with INV5's PMOS
-       off (design point in the review sweep).
-     - startup bench with the kick
+     - gm1 + gm5n is about 21 mS against 1.5 gm4 with INV5's PMOS off, a
+       figure of the earlier sizing; the design point of the present sizing
+       is not recorded, since the review sweep was not run.
+     - startup bench with the kick: the core settles at every corner at 0
+       and 70 C (CI run of c67e1ad, extracted core), but locks at ss -40 C
    * - R14
      - The benches cost about 86 CPU minutes before faults.
      - minor
@@ -194,7 +196,7 @@ Findings
      - minor
      - Coupling budget 0.6 at the trimmed Q code.
      - Review sweep (peak and 1/Q at f0 codes 0 and 63, coupling).
-       Coupling and the ends of the f0 range in the review sweep.
+       Not yet covered: the review sweep was not run on the revision.
    * - R21
      - At tt, -40 C, with the 27 C codes Q reads 143.5 and the ringing does
        not decay.
@@ -215,7 +217,7 @@ Findings
      - serious
      - INV1 and INV2 run in moderate inversion (gm/I near 31 per volt for
        the inverter) at 0.67 mA each, sized from the rail's headroom at ss.
-     - Core rail headroom at ss; rows f0 and q at ss. The core rail keeps 141 mV of headroom at ss 27 C in its own bench; f0 and q met at ss.
+     - Core rail headroom at ss; rows f0 and q at ss. The core rail kept 141 mV of headroom at ss 27 C in its own bench with INV3 and INV4 before their widening, not rerun since; f0 and q met at ss (CI run of c67e1ad, extracted core).
    * - R24
      - The Q window contradicts itself across the R·C corners.
      - serious

@@ -189,6 +189,11 @@ Extracted core missed Q at ss after the rebalance
    0.15 to 0.17 of the reference unit. The extracted core then trims at f0
    codes 27, 55 and 9 and Q codes 13, 26 and 5 at tt, ss and ff.
 
+Layout off the 5 nm grid
+   INV3 and INV4 at 38.3 and 143 um gave fingers of 2.553 and 9.533 um, and
+   the rows centred on them left metal and vias off the drawing grid (DRC
+   Offgrid errors). Fix: 39 and 144 um, fingers of 2.6 and 9.6 um.
+
 Rail bench read loop probes as variables
    ``vp_$loop#branch`` was parsed as the variable ``loop#branch``. Fix:
    ``i(vp_$loop)``. The impedance figures of vq were also read from a plot
