@@ -150,7 +150,12 @@ meas ac zc400 find zvc at=400e6
 
 let ugf_mhz = $worst_ugf / 1e6
 echo "lowest margin in loop $worst_loop"
-echo "phase_margin_deg = $worst_pm"
+* with no loop crossing unity there is no margin to report, so the figure is left out
+if $worst_pm < 1000
+  echo "phase_margin_deg = $worst_pm"
+else
+  echo "no loop crosses unity gain"
+end
 echo "unity_gain_mhz = $&ugf_mhz"
 echo "z_vc_ohm = $&zcmax"
 echo "z_vc_400_ohm = $&zc400"
