@@ -35,8 +35,9 @@ xrf0p outp xp vss rppd w=0.5u l=50u
 xrf0n outn xn vss rppd w=0.5u l=50u
 
 * cross-coupled inv3 and inv4 on the core rail: negative differential conductance
-* 0.5 um, gm4 near 4 mS, enough for the extracted core to reach Q = 10 at ss. p/n of 3.7 puts the minimum of gm4 against the output common mode at
-* the core's trip point, so that a common-mode shift under large swing moves gm4 only in second order.
+* 0.5 um and gm4 near 4 mS, enough for the extracted core to reach Q = 10 at ss.
+* p/n of 3.7 puts the minimum of gm4 against the output common mode at the core's trip point,
+* so that a common-mode shift under large swing moves gm4 only in second order.
 xm3n outp outn vss vss sg13_lv_nmos w=39u l=0.5u ng=15
 xm3p outp outn vc vc sg13_lv_pmos w=144u l=0.5u ng=15
 xm4n outn outp vss vss sg13_lv_nmos w=39u l=0.5u ng=15
@@ -46,7 +47,7 @@ xm4p outn outp vc vc sg13_lv_pmos w=144u l=0.5u ng=15
 * own n-well with bulk at vq. The nmos is sized with the pmos so that gm5 too has its minimum against
 * the common mode near the trip point: with a 4 um nmos gm5 fell 6 mS/V as the common mode rose while
 * gm4 grew, and a 0.1 V kick locked the core into a full-swing limit cycle (doc/failures.rst).
-* 1 um keeps that balance from -40 to 85 C, where 0.5 um devices lost it cold.
+* 1 um keeps that balance at 0 C, where 0.5 um devices lost it; at ss -40 C it is still lost.
 xm5n outp outp vss vss sg13_lv_nmos w=20u l=1u ng=4
 xm5p outp outp vq vq sg13_lv_pmos w=64u l=1u ng=16
 xm6n outn outn vss vss sg13_lv_nmos w=20u l=1u ng=4
