@@ -45,11 +45,12 @@ rload voutp voutn 2k
 xcore inp inn outp outn vcn vcp vc vq vss biquad
 xcrail vc t_co r_co t_ci r_ci pbias nbias vdd vss core_rail
 xfdac fcode5 fcode4 fcode3 fcode2 fcode1 fcode0 vcn vcp vc pbias nbias vdd vss freq_dac
-xqdac qcode4 qcode3 qcode2 qcode1 qcode0 qset vc vdd vss q_dac
+xqdac qcode4 qcode3 qcode2 qcode1 qcode0 qset t_da r_da t_db r_db vc vdd vss q_dac
 xrail vref qset t_qo r_qo t_qi r_qi vq ibuf vdd vss q_rail
 xbuf outp outn voutp voutn ibuf t_bo r_bo shn shn vdd vss out_buffer
 
-* tian probes: outer and inner loop of each rail, and the buffer's shunt loop on the plus side
+* tian probes: outer and inner loop of each rail, the buffer's shunt loop on the plus side,
+* and the comparator loops of the q dac's two levels
 vp_co t_co r_co dc 0 ac 0
 ip_co 0 t_co dc 0 ac 0
 vp_ci t_ci r_ci dc 0 ac 0
@@ -60,6 +61,10 @@ vp_qi t_qi r_qi dc 0 ac 0
 ip_qi 0 t_qi dc 0 ac 0
 vp_bo t_bo r_bo dc 0 ac 0
 ip_bo 0 t_bo dc 0 ac 0
+vp_da t_da r_da dc 0 ac 0
+ip_da 0 t_da dc 0 ac 0
+vp_db t_db r_db dc 0 ac 0
+ip_db 0 t_db dc 0 ac 0
 
 * test currents into the rails
 izq 0 vq dc 0 ac 0
@@ -72,7 +77,7 @@ set worst_pm = 1000
 set worst_ugf = 0
 set worst_loop = none
 set codes = ( 0 31 )
-set loops = ( co ci qo qi bo )
+set loops = ( co ci qo qi bo da db )
 
 foreach code $codes
   if $code = 0

@@ -113,8 +113,8 @@ Findings
      - The DC latch margin was stated with vq up.
      - minor
      - gm1 + gm5n is about 21 mS against 1.5 gm4 with INV5's PMOS off, a
-       figure of the earlier sizing; the design point of the present sizing
-       is not recorded, since the review sweep was not run.
+       figure of the earlier sizing. At the present sizing gm1 + gm5n is
+       22.1 mS against 1.5 gm4 = 6.9 mS at tt (review sweep).
      - startup bench with the kick: the core settles at every corner at 0
        and 70 C (CI run of c67e1ad, extracted core), but locks at ss -40 C
    * - R14
@@ -149,10 +149,15 @@ Findings
      - serious
      - Both rails have two break pairs, and the rail bench reports the lowest
        margin over both loops of each rail and the output buffer's shunt
-       loop at both Q code ends. The Q DAC's two level cells now hold
-       comparator loops, shown stable only in an exploratory bench (61 to
-       90 degrees), which stays open.
-     - rail bench; row rail_phase_margin
+       loop at both Q code ends. The Q DAC's two level cells hold
+       comparator loops, which the rail bench breaks at their pass gates
+       too.
+     - rail bench; row rail_phase_margin. Q DAC loops (this session's rail
+       runs of the tree after 7ef6179): high-Q level 90.1 to 94.6 deg at
+       tt, 71.4 to 77.1 at ss, 122.0 to 127.4 at ff; low-Q level 115.0 at
+       tt and 82.0 at ff, and at ss no crossover (loop gain at most
+       0.0034: the level's pass device is in triode, so the low-Q end sits
+       at the highest vq the supply allows).
    * - R16
      - f0 at one code spreads 2.43 to 2.91 times between ss 1.08 V and ff
        1.32 V, and the ff steps reach 1.55 %.
@@ -162,7 +167,11 @@ Findings
        carries a copy of the same current and hangs from a replica of MNF
        at a replica trip point, so each tap sets an overdrive.
      - Review sweep at tt, ss and ff; rows f0, f0_step, f0_monotonic.
-       Trim succeeds at tt, ss and ff at f0 codes 27, 55 and 9; steps 1.446 % at most at tt and 1.418 % at ff. The review sweep was not completed, so the spread at one code is not recorded yet.
+       Trim succeeds at tt, ss and ff at f0 codes 27, 55 and 9; steps 1.446 % at most at tt and 1.418 % at ff.
+       Review sweep (commit 7ef6179): spread 1.697 to 1.780 against 1.75,
+       missed by up to 1.7 % at codes 16 to 48; steps 0.78 to 1.54 % at
+       27 C against the 1.0 to 1.4 % budget and a step ratio up to 1.37
+       against 1.18 at the ends of the range (open).
    * - R17
      - The in-band noise is 4.3 mV rms because u is about 30 and Co about
        0.12 pF.
@@ -196,7 +205,9 @@ Findings
      - minor
      - Coupling budget 0.6 at the trimmed Q code.
      - Review sweep (peak and 1/Q at f0 codes 0 and 63, coupling).
-       Not yet covered: the review sweep was not run on the revision.
+       Missed: coupling 0.660 at tt, 0.961 at ss, 0.471 at ff, and with the
+       trimmed Q code f0 code 0 has 1/Q of -0.138 at tt and -0.567 at ss
+       (right-half-plane poles), since u is 4.7 instead of 7. Open.
    * - R21
      - At tt, -40 C, with the 27 C codes Q reads 143.5 and the ringing does
        not decay.
@@ -217,13 +228,18 @@ Findings
      - serious
      - INV1 and INV2 run in moderate inversion (gm/I near 31 per volt for
        the inverter) at 0.67 mA each, sized from the rail's headroom at ss.
-     - Core rail headroom at ss; rows f0 and q at ss. The core rail kept 141 mV of headroom at ss 27 C in its own bench with INV3 and INV4 before their widening, not rerun since; f0 and q met at ss (CI run of c67e1ad, extracted core).
+     - Core rail headroom at ss; rows f0 and q at ss. Operating point of the whole macro at ss 1.08 V 27 C with its trimmed codes 55 and 26 (tree of 7ef6179, extracted core): vc at 0.916 V, so the pass device keeps 164 mV of headroom with 1.34 mA through it, against the 50 mV budget; f0 and q met at ss (CI run of c67e1ad, extracted core).
+       Design point at tt in the review sweep: u 4.68, Co 3.61 pF,
+       Ct 2.29 pF, gm1 21.3 mS, gf 0.645 mS, Q0 0.925, coupling 0.660.
    * - R24
      - The Q window contradicts itself across the R·C corners.
      - serious
      - The window runs from above 0.19 at code 0 to below 0.07 at code 31,
        with stability required only where the trim goes.
      - Review sweep at tt, ss, ff; rows q, q_mismatch. The window was widened after the first run at ss missed it (see the failures); ss trims at Q code 26 of 31, ff at 5.
+       Review sweep: 1/Q from 0.2576 to -0.1267 at tt, 0.2738 to 0.0673 at
+       ss and 0.1675 to -0.2786 at ff; the low-Q end misses 0.19 at ff
+       (open).
    * - R25
      - A vc impedance of 25 ohm gives rail IM3 near -39 dBc.
      - serious
@@ -240,12 +256,18 @@ Findings
        of overdrive (operating point of the startup bench, threshold from
        the device model at 0.354 V). The 96 um PMOS of the previous sizing
        ran at 0.12 to 0.15 V. At ss -40 C with the 27 C codes vq is 0.933 V
-       against outputs at 0.424 V, near threshold again (open).
+       against outputs at 0.424 V, near threshold again. At ss 27 C with
+       the trimmed codes 55 and 26 (operating point of the whole macro,
+       tree of 7ef6179) vq is 0.891 V and the outputs 0.397 V, so the
+       PMOS has 0.495 V of source-gate voltage against a threshold of
+       0.398 V: 0.10 V of overdrive, under the 0.2 V budget (open, listed
+       in review_sweep).
    * - R27
      - The plan claimed an R·C spread of 1.4.
      - minor
      - Spread budget 1.75 against the 1.49 of R·C.
-     - Review sweep spread; not completed in this revision.
+     - Review sweep spread: 1.697 to 1.780 over the f0 codes (open at
+       codes 16 to 48).
 
 Schematic and extraction
 ------------------------
@@ -264,7 +286,13 @@ The rail and startup benches were run once outside CI at the crossings of the
 specification's ranges (``make crossings``, ``runs/crossings.toml``), on commit
 9a5f822 with the core extracted from its layout. Each startup run trims at
 27 C first and then ramps the supply at the crossing's own temperature with
-those codes.
+those codes. The margins below are over the loops of both rails and the
+buffer; the rail bench was run again at every crossing after the Q DAC's
+comparator loops were given break pins (tree after 7ef6179), with the same
+lowest margins, and the Q DAC loops keep 71.4 to 127.4 degrees wherever they
+cross unity. Where the low-Q level's pass device is in triode (ss
+transistors at 1.08 V, at -40 and 27 C, and ff at 1.08 V and 85 C, where
+the loop gain peaks at 0.28) that loop never crosses unity.
 
 .. list-table::
    :header-rows: 1
@@ -313,10 +341,8 @@ plan; the low-Q end now asks vq for about 1.14 V.
 Review sweep
 ------------
 
-The sweep of the revised macro (``make review``, which runs
-``signoff sim signoff/pistune.toml review --corner CORNER`` for tt, ss and ff
-outside CI) has not been completed yet. The tables below are still those of
-the first cut: the schematic of the whole macro with the core on vdd, at
-q code 16 and 27 C.
+The sweep runs outside CI (``make review``). Its budgets are the plan's, not
+rows of the specification; those it misses stand in the project's own row
+review_sweep of ``signoff/pending``.
 
 .. include:: review_sweep.rst

@@ -1,6 +1,8 @@
 * pistune q dac: 5-bit q rail setpoint between two inv5 replica levels
 
-.subckt q_dac qcode4 qcode3 qcode2 qcode1 qcode0 qset vc vdd vss
+* gatap and gbtap are the comparator outputs, gatea and gateb the pass gates: joined in the macro,
+* apart in the rail bench, which breaks each level loop there by Tian's method
+.subckt q_dac qcode4 qcode3 qcode2 qcode1 qcode0 qset gatap gatea gbtap gateb vc vdd vss
 
 * inv4 replica
 * 2 of the 15 inv4 fingers on vc, self-shorted at the core's trip point
@@ -11,27 +13,27 @@ xr4p vo vo vc vc sg13_lv_pmos w=19.2u l=0.5u ng=2
 * The inv5 replica runs with gate and drain at vo, as in the core, into inv4 nmos fingers
 * that are held at vo too. Its source then settles at the vq that gives inv5 a fixed
 * fraction of the inv4 current, here 1/11 per finger or 0.10 for the whole devices.
-xpa v5a ga vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
+xpa v5a gatea vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
 xr5a da vo v5a v5a sg13_lv_pmos w=44u l=1u ng=11
 xda da da vss vss sg13_lv_nmos w=2.6u l=0.5u ng=1
 * comparator drives the pass gate until da equals vo
 xca1 ma da vss vss sg13_lv_nmos w=4u l=2u ng=2
-xca2 ga vo vss vss sg13_lv_nmos w=4u l=2u ng=2
+xca2 gatap vo vss vss sg13_lv_nmos w=4u l=2u ng=2
 xla1 ma ma vdd vdd sg13_lv_pmos w=4u l=2u
-xla2 ga ma vdd vdd sg13_lv_pmos w=4u l=2u
-xka ga vdd cap_cmim w=32u l=32u  $ 1.5 pf keeps the loop near 10 mhz, below the comparator mirror pole
+xla2 gatap ma vdd vdd sg13_lv_pmos w=4u l=2u
+xka gatap vdd cap_cmim w=32u l=32u  $ 1.5 pf keeps the loop near 10 mhz, below the comparator mirror pole
 
 * low-q end level
 * 5/2 per finger, 2.7 for the whole devices
-xpb v5b gb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12  $ 50 mv across at ss and 1.08 v
+xpb v5b gateb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12  $ 50 mv across at ss and 1.08 v
 xr5b db vo v5b v5b sg13_lv_pmos w=8u l=1u ng=2
 xdb db db vss vss sg13_lv_nmos w=13u l=0.5u ng=5
 * comparator drives the pass gate until db equals vo
 xcb1 mb db vss vss sg13_lv_nmos w=4u l=2u ng=2
-xcb2 gb vo vss vss sg13_lv_nmos w=4u l=2u ng=2
+xcb2 gbtap vo vss vss sg13_lv_nmos w=4u l=2u ng=2
 xlb1 mb mb vdd vdd sg13_lv_pmos w=4u l=2u
-xlb2 gb mb vdd vdd sg13_lv_pmos w=4u l=2u
-xkb gb vdd cap_cmim w=32u l=32u
+xlb2 gbtap mb vdd vdd sg13_lv_pmos w=4u l=2u
+xkb gbtap vdd cap_cmim w=32u l=32u
 
 * tap string, code 0 at v5b
 * 31 kohm in all. About 4 ua flows from the low-q level into the high-q level, whose pass still carries 10 ua.
