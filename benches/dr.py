@@ -19,7 +19,8 @@ WINDOW = 1e-6
 DEVICE_TOTALS = ("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1")
 SOURCES = {"onoise_rinp": "sources", "onoise_rinn": "sources"}
 NOISE_GROUPS = {"inv1": "inv1", "neutralization": "neutralization", "cross": "cancelling",
-                "shorted_n": "cancelling", "shorted_p": "cancelling", "mnf": "rf", "mpf": "rf", "floor": "rf"}
+                "shorted_n": "cancelling", "shorted_p": "cancelling", "mnf": "rf", "mpf": "rf", "floor": "rf",
+                "tail": "cancelling"}
 
 
 def _group(name, groups):

@@ -9,13 +9,15 @@ SIZES = {
     "dp": dict(w=120.0, l=0.2, ng=30),
     "mnf": dict(w=12.0, l=1.0, ng=3),
     "mpf": dict(w=2.0, l=2.0, ng=1),
-    "m3n": dict(w=39.0, l=0.5, ng=15),
-    "m3p": dict(w=144.0, l=0.5, ng=15),
+    "m3n": dict(w=46.8, l=0.5, ng=15),
+    "m3p": dict(w=172.8, l=0.5, ng=15),
     "m5n": dict(w=20.0, l=1.0, ng=4),
     "m5p": dict(w=64.0, l=1.0, ng=16),
     "rf0": dict(w=0.5, l=50.0),
+    "rtp": dict(w=4.0, l=0.5),
+    "rtn": dict(w=4.0, l=0.8),
     "cd": dict(w=26.0, l=26.0),
-    "co": dict(w=26.0, l=26.0),
+    "co": dict(w=22.0, l=22.0),
 }
 MIM_SPLIT = 2     # each capacitor as split x split parallel units
 MIM_DUMMY = 3.0   # width of the dummy ring units
@@ -58,6 +60,11 @@ def stack(cell, x, y, bottom, upper):
         box(cell, METAL[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     for level in range(bottom, upper):
         box(cell, VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def grid(value):
+    # onto the 5 nm drawing grid
+    return round(value / 0.005) * 0.005
 
 
 def pitch(l):
@@ -232,8 +239,10 @@ for row in (mnf, mpf):
         bar_to(half, row, role, 43.7)
         bar_to(half, row, role, 49.3)
 
-# inv5 / inv6 in their own vq well
-b3 = band(b2["top"] + BAND_SPACE, finger("m5n"), 1.3, finger("m5p"))
+# inv5 / inv6 in their own vq well, over the gap that holds the cross pair's tail resistors
+TAIL_BASE = b2["top"] + 2.41
+TAIL_SPACE = 2.41 + max(SIZES["rtp"]["l"], SIZES["rtn"]["l"]) + 1.21
+b3 = band(b2["top"] + TAIL_SPACE, finger("m5n"), 1.3, finger("m5p"))
 l, f, ng = device("m5n")
 self_n = finger_row(half, "nmos", 5.0, b3["yn"], l, f, ng, roles_alternate(ng, "rail", "out"), b3["y0"] + 0.3, True)
 l, f, ng = device("m5p")
@@ -315,7 +324,7 @@ def cross_pair(cell):
         elif right is None:
             strip_role.append("drain_" + left)
         else:
-            strip_role.append("rail")
+            strip_role.append("tail")
     width = count * p + 0.3
     x0 = -width / 2
     ya_n = b2["yn"]
@@ -335,15 +344,12 @@ def cross_pair(cell):
             side = -1 if bus < ya else 1
             edge = ya if side < 0 else ya + finger
             tie_gate(cell, gate_x, l, edge, side, pair, bus)
-        bars = {"drain_a": ya + finger * 0.25, "drain_b": ya + finger * 0.75}
+        # sources land on a tail bar of their own, between the two drain bars
+        bars = {"drain_a": grid(ya + finger / 6), "tail": grid(ya + finger / 2), "drain_b": grid(ya + finger * 5 / 6)}
         for k, xs in enumerate(strips):
-            role = strip_role[k]
-            if role == "rail":
-                box(cell, METAL[1], xs - 0.08, ya + finger / 2, xs + 0.08, bus)
-            else:
-                y = bars[role]
-                box(cell, METAL[1], xs - 0.105, y - 0.155, xs + 0.105, y + 0.155)
-                box(cell, VIA[1], xs - 0.095, y - 0.095, xs + 0.095, y + 0.095)
+            y = bars[strip_role[k]]
+            box(cell, METAL[1], xs - 0.105, y - 0.155, xs + 0.105, y + 0.155)
+            box(cell, VIA[1], xs - 0.095, y - 0.095, xs + 0.095, y + 0.095)
         for role, y in bars.items():
             box(cell, METAL[2], x0, y - 0.2, x0 + width, y + 0.2)
         rows.append(bars)
@@ -361,7 +367,33 @@ def cross_pair(cell):
         box(cell, METAL[1], x0, y - 0.13, x0 + width, y + 0.13)
     taps(cell, -15.0, 15.0, b2["y0"], "p")
     taps(cell, -15.0, 15.0, b2["top"], "n")
+    tail_resistors(cell, rows)
     return rows, track
+
+
+# tail resistors of the cross pair, on the axis in the gap over its band: rtp from the vc bus up to
+# the pmos tail, rtn from the nmos tail up to the vss bus of the next band. Each tail climbs on metal3.
+TAIL_X = 0.6
+
+
+def tail_resistors(cell, rows):
+    nmos_bars, pmos_bars = rows
+    for name, x1, tail_y, side in (("rtp", -TAIL_X - 4.0, pmos_bars["tail"], -1), ("rtn", TAIL_X, nmos_bars["tail"], 1)):
+        size = SIZES[name]
+        pcell(cell, "rppd", {"w": fmt(size["w"]), "l": fmt(size["l"]), "b": 0}, pya.DCplxTrans(x1, TAIL_BASE))
+        low = TAIL_BASE - 0.28
+        high = TAIL_BASE + size["l"] + 0.28
+        x2 = x1 + size["w"]
+        if name == "rtp":
+            box(cell, METAL[1], x1 + 0.02, b2["top"] + 0.3, x2 - 0.02, TAIL_BASE - 0.13)
+            head = high
+        else:
+            box(cell, METAL[1], x1 + 0.02, TAIL_BASE + size["l"] + 0.13, x2 - 0.02, b3["y0"] + 0.3)
+            head = low
+        x = side * TAIL_X
+        stack(cell, x, head, 1, 3)
+        stack(cell, x, tail_y, 2, 3)
+        trunk(cell, x, min(head, tail_y) - 0.2, max(head, tail_y) + 0.2)
 
 
 # place the halves: n side as drawn, p side mirrored about the axis
@@ -428,10 +460,10 @@ blocks = {}
 for (name, side), (cx, cy) in centres.items():
     blocks[(name, side)] = mim_block(top, cx, cy, SIZES[name], name == "co")
 
-# bottom plates of co join the ring through the top edge
+# bottom plates of co join the ring through the top edge of their slot
 for side in (-1, 1):
     x0, y0, sx, sy = blocks[("co", side)]
-    box(top, METAL[5], x0 + 2.0, y0 + sy - 1.0, x0 + 6.0, y0 + sy + GAP + 0.6)
+    box(top, METAL[5], x0 + 2.0, y0 + sy - 1.0, x0 + 6.0, CAP_BASE + 2 * block_h + 2 * GAP + 0.6)
 
 # dummy ring
 array_x = GAP / 2 + block_w

@@ -38,10 +38,18 @@ xrf0n outn xn vss rppd w=0.5u l=50u
 * 0.5 um and gm4 near 4 mS, enough for the extracted core to reach Q = 10 at ss.
 * p/n of 3.7 puts the minimum of gm4 against the output common mode at the core's trip point,
 * so that a common-mode shift under large swing moves gm4 only in second order.
-xm3n outp outn vss vss sg13_lv_nmos w=39u l=0.5u ng=15
-xm3p outp outn vc vc sg13_lv_pmos w=144u l=0.5u ng=15
-xm4n outn outp vss vss sg13_lv_nmos w=39u l=0.5u ng=15
-xm4p outn outp vc vc sg13_lv_pmos w=144u l=0.5u ng=15
+* The sources meet on tails vt3 and vs3, which carry no differential signal, so gm4 is that of the
+* devices; under a large swing the tail resistors hold the pair's total current, so the negative
+* conductance falls with amplitude. Without them it rose, and at ss -40 C a 1 V kick locked the
+* core into a full-swing limit cycle (doc/failures.rst). 1.2 times the width makes up part of the overdrive
+* that the tails take.
+xm3n outp outn vs3 vss sg13_lv_nmos w=46.8u l=0.5u ng=15
+xm3p outp outn vt3 vc sg13_lv_pmos w=172.8u l=0.5u ng=15
+xm4n outn outp vs3 vss sg13_lv_nmos w=46.8u l=0.5u ng=15
+xm4p outn outp vt3 vc sg13_lv_pmos w=172.8u l=0.5u ng=15
+* tails: about 50 ohm and 70 ohm, a drop near 20 mV each side at tt
+xrtp vc vt3 vss rppd w=4u l=0.5u
+xrtn vs3 vss vss rppd w=4u l=0.8u
 
 * self-shorted inv5 and inv6 on the q rail
 * own n-well with bulk at vq. The nmos is sized with the pmos so that gm5 too has its minimum against
@@ -54,8 +62,8 @@ xm6n outn outn vss vss sg13_lv_nmos w=20u l=1u ng=4
 xm6p outn outn vq vq sg13_lv_pmos w=64u l=1u ng=16
 
 * output capacitors
-* 1 pF of mim beside about 3 pF of device capacitance
-xcop outp vss cap_cmim w=26u l=26u
-xcon outn vss cap_cmim w=26u l=26u
+* 0.73 pF of mim beside about 3 pF of device capacitance; the wider inv3 and inv4 took the rest
+xcop outp vss cap_cmim w=22u l=22u
+xcon outn vss cap_cmim w=22u l=22u
 
 .ends biquad
