@@ -218,6 +218,34 @@ Start-up transients slower than the time-out
    the limit cycle at tt, and the transient stops at 12 us, past the 10 us
    limit.
 
+Limit cycle at ss, -40 C
+   With the 27 C codes at ss 1.08 V and -40 C the start-up transient never
+   settled, and the whole macro locked into a 1.16 to 1.18 V peak-to-peak
+   oscillation at 161 MHz after a 1 V differential input kick of 2 ns,
+   while a 0.1 V kick decayed (tree of 7ef6179, extracted core). The
+   inverters there run in weak inversion, where the current of INV3 and
+   INV4 grows faster than linearly with the swing: the cross pair's
+   negative conductance rose with amplitude, and once the swing was large
+   it outgrew the losses. The balance of the conductance minima against the
+   common mode, which fixed the same lock at 27 C, does not reach -40 C.
+   Fix: the sources of INV3 and INV4 meet on tails, 50 ohm of rppd to vc
+   and 70 ohm to vss. The tails carry no differential signal, so gm4 keeps
+   its small-signal value, but under a large swing they hold the pair's
+   total current, and the negative conductance falls with amplitude. The
+   tails take overdrive from the pair, so INV3 and INV4 are 1.08 times
+   wider (42.15 and 155.55 um), and Co's MIM is 22 um square (0.73 pF),
+   which keeps the trimmed f0 codes near the middle of the DAC. KICK_FIGURES
+   Three sizings met on the way, in exploratory runs of the extracted core
+   with the cross pair rescaled in its netlist and in a first drawing: 1.3
+   times the width with 95 and 154 ohm tails ran out of Q codes at ss (code
+   31 gave Q = 6.57); 1.4 times the width with the smaller Co
+   over-cancelled at ff (Q = 18.7 at Q code 0); and 1.2 times the width,
+   drawn, trimmed at tt, ss and ff but left ss transistors with bcs
+   passives at Q = 18.4 at Q code 0, so that the trim failed at that
+   crossing. The Q DAC's window is barely wider than the spread of the
+   needed 1/Q between ss with wcs passives and ss with bcs passives, so
+   the width is set between the two.
+
 Core rail
 ~~~~~~~~~
 
@@ -298,15 +326,6 @@ Dynamic range of 30 dB
    vc = 0.85 V, where their conductance is exponential in the swing, and
    the cancellation ratio multiplies their IM3. Half of the noise is Rf's.
    Not fixed: the row stays open with this analysis.
-
-Limit cycle at ss, -40 C
-   With the 27 C codes at ss 1.08 V and -40 C the start-up transient never
-   settles, and the core alone on the rails of that operating point (vq at
-   0.933 V, small-signal 1/Q of 0.056) locks into a 1.08 V peak-to-peak
-   oscillation after a 0.1 V input kick. The inverters there run in weak
-   inversion, and the conductance of INV3 and INV4 rises by 0.64 mS when
-   the output common mode falls by 75 mV, against 0.1 mS for INV5 and
-   INV6, so the balance found at 27 C does not hold. Not fixed.
 
 Q rail inner loop at fast transistors and slow passives
    At ff with wcs passives, 1.32 V and 27 C, the Q rail's inner loop keeps

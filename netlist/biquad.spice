@@ -41,13 +41,14 @@ xrf0n outn xn vss rppd w=0.5u l=50u
 * The sources meet on tails vt3 and vs3, which carry no differential signal, so gm4 is that of the
 * devices; under a large swing the tail resistors hold the pair's total current, so the negative
 * conductance falls with amplitude. Without them it rose, and at ss -40 C a 1 V kick locked the
-* core into a full-swing limit cycle (doc/failures.rst). 1.2 times the width makes up part of the overdrive
-* that the tails take.
-xm3n outp outn vs3 vss sg13_lv_nmos w=46.8u l=0.5u ng=15
-xm3p outp outn vt3 vc sg13_lv_pmos w=172.8u l=0.5u ng=15
-xm4n outn outp vs3 vss sg13_lv_nmos w=46.8u l=0.5u ng=15
-xm4p outn outp vt3 vc sg13_lv_pmos w=172.8u l=0.5u ng=15
-* tails: about 50 ohm and 70 ohm, a drop near 20 mV each side at tt
+* core into a full-swing limit cycle (doc/failures.rst). 1.08 times the width makes up part of the
+* overdrive that the tails take; wider, slow transistors with fast passives needed more damping than
+* the Q DAC's low end gives.
+xm3n outp outn vs3 vss sg13_lv_nmos w=42.15u l=0.5u ng=15
+xm3p outp outn vt3 vc sg13_lv_pmos w=155.55u l=0.5u ng=15
+xm4n outn outp vs3 vss sg13_lv_nmos w=42.15u l=0.5u ng=15
+xm4p outn outp vt3 vc sg13_lv_pmos w=155.55u l=0.5u ng=15
+* tails: about 50 ohm and 70 ohm, a drop near 18 mV each side at tt
 xrtp vc vt3 vss rppd w=4u l=0.5u
 xrtn vs3 vss vss rppd w=4u l=0.8u
 

@@ -14,7 +14,7 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
  inp ──┤Cd├──► ┌──────────────── biquad ─────────────────────────────┐  ┌─ out_buffer ─┐
  inn ──┤Cd├──► │ INV1, INV2 with Rf = MNF ∥ MPF ∥ RF0, on vc          │─►│ AC-coupled   │─► voutp
                │ neutralization of INV1's gate-drain capacitance     │─►│ PMOS super   │─► voutn
-               │ INV3, INV4 cross-coupled, on vc                     │  │ followers    │
+               │ INV3, INV4 cross-coupled, on vc through rppd tails  │  │ followers    │
                │ INV5, INV6 self-shorted, on vq; Co on each output   │  └──────────────┘
                └─────────────────────────────────────────────────────┘
 ```
