@@ -74,8 +74,8 @@ Findings
      - vq ripple at the 2 MHz tone spacing modulates gm5 and sets IM3.
      - serious
      - Flipped-voltage-follower pass device inside the slow amplifier loop,
-       16 pF on vq; z_vq_ohm is 28 ohm at tt. INV5's PMOS runs at 0.12 to
-       0.15 V of overdrive at the trimmed code (R26).
+       16 pF on vq; z_vq_ohm is 28 ohm at tt. INV5's PMOS runs at 0.23 V
+       of overdrive at the trimmed code at tt and 0.09 V at ss (R26).
      - rail bench prints z_vq_ohm; dr bench; row dr
    * - R8
      - A fixed fraction of vdd cannot reach the needed negative g_d' at ss.
@@ -116,7 +116,8 @@ Findings
        figure of the earlier sizing. At the present sizing gm1 + gm5n is
        22.1 mS against 1.5 gm4 = 6.9 mS at tt (review sweep).
      - startup bench with the kick: the core settles at every corner at 0
-       and 70 C (CI run of c67e1ad, extracted core), but locks at ss -40 C
+       and 70 C and at ss -40 C (sign-off run of 486fede, extracted core);
+       before the tails of INV3 and INV4 it locked at ss -40 C
    * - R14
      - The benches cost about 86 CPU minutes before faults.
      - minor
@@ -152,8 +153,8 @@ Findings
        loop at both Q code ends. The Q DAC's two level cells hold
        comparator loops, which the rail bench breaks at their pass gates
        too.
-     - rail bench; row rail_phase_margin. Q DAC loops (this session's rail
-       runs of the tree after 7ef6179): high-Q level 90.1 to 94.6 deg at
+     - rail bench; row rail_phase_margin. Q DAC loops (rail bench runs
+       of the tree after 7ef6179, before the cross pair got its tails): high-Q level 90.1 to 94.6 deg at
        tt, 71.4 to 77.1 at ss, 122.0 to 127.4 at ff; low-Q level 115.0 at
        tt and 82.0 at ff, and at ss no crossover (loop gain at most
        0.0034: the level's pass device is in triode, so the low-Q end sits
@@ -167,18 +168,19 @@ Findings
        carries a copy of the same current and hangs from a replica of MNF
        at a replica trip point, so each tap sets an overdrive.
      - Review sweep at tt, ss and ff; rows f0, f0_step, f0_monotonic.
-       Trim succeeds at tt, ss and ff at f0 codes 27, 55 and 9; steps 1.446 % at most at tt and 1.418 % at ff.
-       Review sweep (commit 7ef6179): spread 1.697 to 1.780 against 1.75,
-       missed by up to 1.7 % at codes 16 to 48; steps 0.78 to 1.54 % at
-       27 C against the 1.0 to 1.4 % budget and a step ratio up to 1.37
-       against 1.18 at the ends of the range (open).
+       Trim succeeds at tt, ss and ff at f0 codes 23, 51 and 6 (sign-off run of 486fede).
+       Review sweep (commit c69ea06, INV3 and INV4 at 1.2 times; not
+       rerun on 486fede): spread 1.697 to 1.760 against 1.75, missed by up
+       to 0.6 % at codes 24 to 40; steps 0.77 to 1.53 % at 27 C against
+       the 1.0 to 1.4 % budget and a step ratio up to 1.37 against 1.18 at
+       the ends of the range (open).
    * - R17
      - The in-band noise is 4.3 mV rms because u is about 30 and Co about
        0.12 pF.
      - serious
-     - Co is now about 4 pF per side (1 pF of MIM and the gates of INV3 to
-       INV6), which puts u near 5.
-     - dr bench noise_uv and its split; row dr. 422 uV rms at tt (budget 500 uV); split 28.9 % INV1, 11.6 % INV3 to INV6, about half Rf, the rest the sources.
+     - Co is now about 3.5 pF per side (0.73 pF of MIM and the gates and
+       drains of INV3 to INV6), which puts u near 5.
+     - dr bench noise_uv and its split; row dr. 453.1 uV rms at tt (budget 500 uV; sign-off run of 486fede); split 30.5 % INV1, 0.0 % neutralization, 10.9 % INV3 to INV6 with the tails, 51.2 % Rf, 6.3 % the two 50 ohm sources.
    * - R18
      - IM3 near -20 dBc at 19 mV per tone, because the cancelling
        conductance is 48 times the residual loss and INV5 runs near
@@ -189,7 +191,7 @@ Findings
        point, and the gate-drain capacitance of INV1 neutralized so that the
        cancellation only has to cover real losses.
      - dr bench tone_mv and im3_dbc; Q0 recorded below; row dr.
-       Open: IM3 reaches -40 dBc at 13.6 mV rms per tone, so dr is 30.16 dB (row dr pending; three attempts in the failures).
+       Open: IM3 reaches -40 dBc at 13.59 mV rms per tone, so dr is 29.54 dB (sign-off run of 486fede; row dr pending; three attempts in the failures).
    * - R19
      - At tt the Q codes above 16 give right-half-plane poles, and at ss the
        window never reaches Q = 10.
@@ -198,70 +200,70 @@ Findings
        on vc. The trim climbs from code 0, and the core must be stable up
        to two codes past the trimmed code.
      - Review sweep (1/Q at Q codes 0, 16, 31); rows q, q_mismatch.
-       Trim from code 0 converges at every corner and on the 8 mismatch dies (Q 9.52 to 10.64).
+       Trim from code 0 converges at every corner and on the 8 mismatch dies (Q 9.61 to 10.23, Q codes 15 to 18; sign-off run of 486fede).
    * - R20
      - At tt with the trimmed Q code, f0 code 0 gives a 75.8 dB peak, so the
        model's f0 sweep crosses near-oscillating codes.
      - minor
      - Coupling budget 0.6 at the trimmed Q code.
      - Review sweep (peak and 1/Q at f0 codes 0 and 63, coupling).
-       Missed: coupling 0.660 at tt, 0.961 at ss, 0.471 at ff, and with the
-       trimmed Q code f0 code 0 has 1/Q of -0.138 at tt and -0.567 at ss
-       (right-half-plane poles), since u is 4.7 instead of 7. Open.
+       Missed on c69ea06 (not rerun on 486fede): coupling 0.641 at tt,
+       0.925 at ss, 0.474 at ff, and with the trimmed Q code f0 code 0 has
+       1/Q of -0.121 at tt and -0.519 at ss (right-half-plane poles), since
+       u is 4.9 instead of 7. Open.
    * - R21
      - At tt, -40 C, with the 27 C codes Q reads 143.5 and the ringing does
        not decay.
      - serious
      - The constant-gm reference holds the ratio of conductances over
        temperature.
-     - Recorded rows q_m40_85 and ringdown_m40_85. Q 16.05 at tt -40 C and 7.94 at 85 C with the 27 C codes, 6.80 to 21.95 over the corners, ringing falling at least 72.8 dB. A large kick at ss -40 C still locks the core (see the crossings).
+     - Recorded rows q_m40_85 and ringdown_m40_85. Q 14.92 at tt -40 C and 8.58 at 85 C with the 27 C codes, 7.00 to 14.92 over the corners, ringing falling at least 72.4 dB (sign-off run of 486fede). With the tails of INV3 and INV4 a 1 V kick at ss -40 C decays (doc/failures.rst, Limit cycle at ss, -40 C).
    * - R22
      - The output buffer's shunt feedback loop is not shown stable.
      - minor
      - Its shunt gates are pins of their own, tied to the level-shift nodes
        at the top level; the rail bench breaks the plus-side loop with
        Tian's method.
-     - rail bench; row rail_phase_margin. Lowest margin over every loop 57.4 deg at tt, 57.8 at ss and 56.9 at ff, in the buffer's loop.
+     - rail bench; row rail_phase_margin. Lowest margin over every loop 57.3 deg at tt, 57.8 at ss and 55.9 at ff (sign-off run of 486fede).
    * - R23
      - A core in strong inversion at the revised design point needs vc near
        1.2 V at ss, against 1.03 V.
      - serious
      - INV1 and INV2 run in moderate inversion (gm/I near 31 per volt for
        the inverter) at 0.67 mA each, sized from the rail's headroom at ss.
-     - Core rail headroom at ss; rows f0 and q at ss. Operating point of the whole macro at ss 1.08 V 27 C with its trimmed codes 55 and 26 (tree of 7ef6179, extracted core): vc at 0.916 V, so the pass device keeps 164 mV of headroom with 1.34 mA through it, against the 50 mV budget; f0 and q met at ss (CI run of c67e1ad, extracted core).
-       Design point at tt in the review sweep: u 4.68, Co 3.61 pF,
-       Ct 2.29 pF, gm1 21.3 mS, gf 0.645 mS, Q0 0.925, coupling 0.660.
+     - Core rail headroom at ss; rows f0 and q at ss. Operating point of the whole macro at ss 1.08 V 27 C with its trimmed codes 51 and 27 (commit 486fede, extracted core): vc at 0.916 V, so the pass device keeps 164 mV of headroom with the whole core current, against the 50 mV budget; f0 and q met at ss (sign-off run of 486fede, extracted core).
+       Design point at tt in the review sweep of c69ea06 (INV3 and INV4 at
+       1.2 times): u 4.87, Co 3.50 pF, Ct 2.28 pF, gm1 21.3 mS, gf
+       0.611 mS, Q0 0.899, coupling 0.641.
    * - R24
      - The Q window contradicts itself across the R·C corners.
      - serious
      - The window runs from above 0.19 at code 0 to below 0.07 at code 31,
        with stability required only where the trim goes.
-     - Review sweep at tt, ss, ff; rows q, q_mismatch. The window was widened after the first run at ss missed it (see the failures); ss trims at Q code 26 of 31, ff at 5.
-       Review sweep: 1/Q from 0.2576 to -0.1267 at tt, 0.2738 to 0.0673 at
-       ss and 0.1675 to -0.2786 at ff; the low-Q end misses 0.19 at ff
-       (open).
+     - Review sweep at tt, ss, ff; rows q, q_mismatch. The window was widened after the first run at ss missed it (see the failures); ss trims at Q code 27 of 31, tt at 17, ff at 11, and ss transistors with bcs passives at 2 (sign-off run of 486fede and a scratch deck at that crossing).
+       Review sweep of c69ea06 (not rerun on 486fede, which trims five
+       to seven codes higher): 1/Q from 0.2473 to -0.1567 at tt, 0.2440
+       to 0.0240 at ss and 0.1829 to -0.2687 at ff; the low-Q end misses
+       0.19 at ff (open).
    * - R25
      - A vc impedance of 25 ohm gives rail IM3 near -39 dBc.
      - serious
      - Flipped-voltage-follower pass stage and 30 pF on vc; budget 8 ohm
        from 1 to 10 MHz.
-     - rail bench z_vc_ohm; dr bench. z_vc_ohm 6.2 ohm at tt, 8.2 at ss and 6.3 at ff; 13.8 ohm at 400 MHz at tt.
+     - rail bench z_vc_ohm; dr bench. z_vc_ohm 6.4 ohm at tt, 8.4 at ss and 6.5 at ff; 13.9 ohm at 400 MHz at tt (sign-off run of 486fede). At ss the 8 ohm budget is missed by 5 % (8.2 ohm before the tails; open, listed in review_sweep).
    * - R26
      - INV5's PMOS near threshold, against the linearity rule.
      - serious
      - INV5's PMOS is 64 um wide at 1 um beside a 20 um NMOS, which carries
        part of the conductance and lets vq sit higher.
-     - dr bench at tt; rail bench at ss. At tt the trimmed code puts vq at
-       1.000 V with the outputs at 0.369 V, so INV5's PMOS has about 0.28 V
-       of overdrive (operating point of the startup bench, threshold from
-       the device model at 0.354 V). The 96 um PMOS of the previous sizing
-       ran at 0.12 to 0.15 V. At ss -40 C with the 27 C codes vq is 0.933 V
-       against outputs at 0.424 V, near threshold again. At ss 27 C with
-       the trimmed codes 55 and 26 (operating point of the whole macro,
-       tree of 7ef6179) vq is 0.891 V and the outputs 0.397 V, so the
-       PMOS has 0.495 V of source-gate voltage against a threshold of
-       0.398 V: 0.10 V of overdrive, under the 0.2 V budget (open, listed
-       in review_sweep).
+     - Operating point of the whole macro at the trimmed codes, 27 C
+       (commit 486fede, extracted core; threshold from the device model).
+       At tt, codes 23 and 17, vq is 0.953 V and the outputs 0.366 V, so
+       INV5's PMOS has 0.587 V of source-gate voltage against a threshold
+       of 0.354 V: 0.23 V of overdrive. At ss 1.08 V, codes 51 and 27, vq
+       is 0.885 V and the outputs 0.396 V: 0.49 V against 0.398 V, 0.09 V
+       of overdrive, under the 0.2 V budget (open, listed in
+       review_sweep), as before the tails (0.10 V).
    * - R27
      - The plan claimed an R·C spread of 1.4.
      - minor
@@ -272,71 +274,77 @@ Findings
 Schematic and extraction
 ------------------------
 
-At the codes that the extracted core trims to at tt (f0 code 27, Q code 13),
-the schematic core gives f0 = 212.66 MHz and Q = 15.6 against 200.40 MHz and
-9.85 extracted (``pistune.trim.characterize`` on both netlists, tt, 27 C), so
-the wiring adds about 12 % to the node capacitance and lowers u. The in-band
-noise of the dr bench at tt is 455.6 uV rms on the schematic (trimmed on the
-schematic) and 422.3 uV rms on the extracted core.
+At the codes that the extracted core trims to at tt (f0 code 23, Q code 17,
+commit 486fede), the schematic core gives f0 = 211.50 MHz and Q = 17.7
+against 198.69 MHz and 10.43 extracted (``pistune.trim.characterize`` on both
+netlists, tt, 27 C), so the wiring adds about 13 % to the node capacitance
+and lowers u. The in-band noise of the dr bench at tt is 453.1 uV rms on the
+extracted core (sign-off run of 486fede); the schematic's, 455.6 uV rms
+(trimmed on the schematic), was measured before the tails (tree of 9a5f822)
+and not again.
 
 Crossings
 ---------
 
 The rail and startup benches were run once outside CI at the crossings of the
-specification's ranges (``make crossings``, ``runs/crossings.toml``), on commit
-9a5f822 with the core extracted from its layout. Each startup run trims at
-27 C first and then ramps the supply at the crossing's own temperature with
-those codes. The margins below are over the loops of both rails and the
-buffer; the rail bench was run again at every crossing after the Q DAC's
-comparator loops were given break pins (tree after 7ef6179), with the same
-lowest margins, and the Q DAC loops keep 71.4 to 127.4 degrees wherever they
-cross unity. Where the low-Q level's pass device is in triode (ss
-transistors at 1.08 V, at -40 and 27 C, and ff at 1.08 V and 85 C, where
-the loop gain peaks at 0.28) that loop never crosses unity.
+specification's ranges (``make crossings``, ``runs/crossings.toml``) with the
+core extracted from its layout. Each startup run trims at 27 C first and then
+ramps the supply at the crossing's own temperature with those codes. The
+margins below are over the loops of both rails and the buffer, from the rail
+bench on the present sizing (commit 486fede, ``signoff sim runs/crossings.toml
+rail --corner NAME``); the Q DAC's comparator loops kept 71.4 to 127.4
+degrees wherever they crossed unity in the runs of the tree after 7ef6179.
+Where the low-Q level's pass device is in triode (ss transistors at 1.08 V,
+at -40 and 27 C, and ff at 1.08 V and 85 C, where the loop gain peaks at
+0.28) that loop never crosses unity. Slow and cold is the ss corner of CI, so
+its start-up comes from the sign-off run of 486fede. The other five start-up
+runs on 486fede were started beside the sign-off run, starved of CPU and
+stopped, so their figures are still those of commit 9a5f822, before the
+tails (listed as crossings_startup in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Lowest loop margin
+     - Lowest loop margin (486fede)
      - Rails settled
      - Core settled
    * - ss, wcs passives, 1.08 V, -40 C
      - 57.8 deg (buffer loop)
-     - none: the core locked into a limit cycle
-     - none
+     - 1.867 us (486fede)
+     - 2.308 us (486fede)
    * - ff, bcs passives, 1.08 V, 85 C
      - 55.2 deg (Q rail outer loop)
-     - 1.204 us
-     - 1.655 us
+     - 1.204 us (9a5f822)
+     - 1.655 us (9a5f822)
    * - ss transistors, bcs passives, 1.08 V, 27 C
      - 57.0 deg (buffer loop)
-     - 1.599 us
-     - 2.199 us
+     - 1.599 us (9a5f822)
+     - 2.199 us (9a5f822)
    * - ff transistors, wcs passives, 1.32 V, 27 C
-     - 45.8 deg (Q rail inner loop at Q code 0)
-     - 1.386 us
-     - 1.880 us
+     - 45.7 deg (Q rail inner loop at Q code 0)
+     - 1.386 us (9a5f822)
+     - 1.880 us (9a5f822)
    * - sf, 1.2 V, 27 C
-     - 57.3 deg
-     - 1.287 us
-     - 1.626 us
+     - 57.2 deg
+     - 1.287 us (9a5f822)
+     - 1.626 us (9a5f822)
    * - fs, 1.2 V, 27 C
-     - 57.4 deg
-     - 1.972 us
-     - 2.360 us
+     - 57.3 deg
+     - 1.972 us (9a5f822)
+     - 2.360 us (9a5f822)
 
-Two cases are open. At slow and cold the start-up transient with the 27 C
-codes never settled and was stopped after 21 minutes of CPU time. The core
-alone on the rails of that operating point, with vq at 0.933 V, has a
-small-signal 1/Q of 0.056 but locks into a 1.08 V peak-to-peak oscillation
-after a 0.1 V input kick. There the inverters run in weak inversion, and the
-conductance of INV3 and INV4 rises by 0.64 mS when the output common mode
-falls by 75 mV, against 0.1 mS for INV5 and INV6 (see the failures). The same
-case is the ss corner of the rows rail_startup and core_startup. With fast
-transistors and slow passives the inner loop of the Q rail keeps 45.8 degrees
-at Q code 0, which meets the 45 degree row but not the 55 degree budget of the
-plan; the low-Q end now asks vq for about 1.14 V.
+Before the tails of INV3 and INV4 the start-up at slow and cold never settled:
+the core locked into a full-swing limit cycle that a 1 V kick also started
+(doc/failures.rst, Limit cycle at ss, -40 C). With the tails it settles, and
+1 V kicks at slow and cold decay. With ss transistors and bcs passives the
+first drawing of the tails, 1.2 times as wide, left the trim short of Q at
+the low-Q end (Q = 18.4 at Q code 0); the present sizing trims there at
+f0 code 37 and Q code 2 (scratch kick deck on 486fede's extracted core,
+which then rang down from a 1 V kick). With fast transistors and slow
+passives the inner loop of the Q rail keeps 45.7 degrees at Q code 0, which
+meets the 45 degree row but not the 55 degree budget of the plan; the low-Q
+end asks vq for about 1.14 V.
 
 Review sweep
 ------------

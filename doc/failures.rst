@@ -234,7 +234,13 @@ Limit cycle at ss, -40 C
    total current, and the negative conductance falls with amplitude. The
    tails take overdrive from the pair, so INV3 and INV4 are 1.08 times
    wider (42.15 and 155.55 um), and Co's MIM is 22 um square (0.73 pF),
-   which keeps the trimmed f0 codes near the middle of the DAC. KICK_FIGURES
+   which keeps the trimmed f0 codes near the middle of the DAC. On the
+   extracted core a 1 V kick at ss -40 C with the 27 C codes 51 and 27
+   now decays from 0.102 V peak-to-peak 50 ns after the kick to 5 uV
+   250 ns after it (the whole macro, a scratch deck of 300 ns driven by
+   the tester). Kicks of 0.3 and 2 V decayed as fast with the first
+   drawing at 1.2 times the width, and 1 V kicks with the pair rescaled
+   to 1.12 and 1.05 times.
    Three sizings met on the way, in exploratory runs of the extracted core
    with the cross pair rescaled in its netlist and in a first drawing: 1.3
    times the width with 95 and 154 ohm tails ran out of Q codes at ss (code
@@ -325,7 +331,12 @@ Dynamic range of 30 dB
    should be 70 mV. Cause: the cancelling inverters run near threshold at
    vc = 0.85 V, where their conductance is exponential in the swing, and
    the cancellation ratio multiplies their IM3. Half of the noise is Rf's.
-   Not fixed: the row stays open with this analysis.
+   The tails that fixed the limit cycle at ss, -40 C, with 0.27 pF less
+   MIM on each output, give 29.54 dB (sign-off run of 486fede): 453.1 uV
+   rms and 13.59 mV per tone, IM3 -27.2 dBc at 2 mV of input and -37.4 dBc
+   at 1 mV. The tails hold the pair's current under large swing but do not
+   straighten it at 14 mV. Not fixed: the row stays open with this
+   analysis.
 
 Q rail inner loop at fast transistors and slow passives
    At ff with wcs passives, 1.32 V and 27 C, the Q rail's inner loop keeps

@@ -6,6 +6,13 @@ other blocks as schematics, each corner trimmed first and swept at its own
 trimmed codes. The trim gives f0 code 25 and Q code 12 at tt, 53 and 20 at ss
 1.08 V, 9 and 6 at ff 1.32 V. Nothing here was run with mismatch.
 
+Commit c69ea06 drew INV3 and INV4 at 1.2 times their width before the tails.
+The present sizing (commit 486fede, 1.08 times) was not swept, since the
+runs started for it were starved of CPU beside the sign-off run and stopped:
+it trims at f0 and Q codes 23 and 17 at tt, 51 and 27 at ss and 6 and 11 at
+ff (sign-off run of 486fede): five to seven Q codes higher and two to three
+f0 codes lower than in the tables below.
+
 f0 over the code range
 ~~~~~~~~~~~~~~~~~~~~~~
 

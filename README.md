@@ -21,28 +21,28 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `signoff run signoff/pistune.toml` inside `.ci/run` on clean clones of commits 9a5f822 and c67e1ad (8 cores, 57 minutes for the spec stage of c67e1ad), with the core extracted from its layout and the other blocks as schematics. The two runs agree; the steps at ss come from the run of c67e1ad, where the ss sweep finished, and later commits changed only documents and `signoff/pending`. The verdict is SIGNOFF OPEN: every unmet row is listed in `signoff/pending`.
+From `signoff run signoff/pistune.toml` on commit 486fede in the work tree (8 cores, 97 minutes while other runs shared the cores), with the core extracted from its layout and the other blocks as schematics; `.ci/run` on a clean clone of the commit that adds these documents repeats it, and its time and step figures are in the closing note of issue 6. In that run every row was met but dr, missed, and the rows of the model bench (f0 steps, model f0), which gave no value; unmet rows are listed in `signoff/pending`, and the verdict expected of CI is SIGNOFF OPEN.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
-| f0 after trim, tt / ss / ff at 27 C | 197 to 203 MHz | 200.40 / 200.07 / 198.81 MHz at codes 27 / 55 / 9 | met |
-| f0 with mismatch, 8 dies | 197 to 203 MHz | 198.79 to 200.50 MHz | met |
-| Q after trim, tt / ss / ff | 8 to 12 | 9.85 / 10.19 / 9.85 at Q codes 13 / 26 / 5 | met |
-| Q with mismatch, 8 dies | 8 to 12 | 9.52 to 10.64 | met |
-| Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 11.33 / 8.35, ss 10.83 / 9.90, ff 12.38 / 7.42 | met |
-| ringing fall at 0 and 70 C | at least 20 dB | 72.8 to 81.2 dB | met |
-| Q at -40 and 85 C (stretch) | 5 to 30 | 6.80 to 21.95 | met |
-| selectivity, tt / ss / ff and 4 dies | at least 20 dB | 23.81 / 23.54 / 23.77, dies 23.39 to 24.51 dB | met |
-| power at tt | at most 7.5 mW | 4.351 mW | met |
-| loop phase margin, tt / ss / ff | at least 45 deg | 57.4 / 57.8 / 56.9 deg | met |
-| largest and smallest f0 step, tt / ss / ff | at most 1.5 %, at least 0 | 1.446 and 0.887 % / 1.353 and 1.172 % / 1.418 and 0.742 % | met |
-| start-up of reference and rails, tt / ff | at most 10 us | 1.518 / 1.325 us | open: the core locks at ss -40 C |
-| start-up of the core, 0 and 70 C | at most 10 us | 1.646 to 2.647 us | met |
-| dynamic range at tt | at least 40 dB | 30.16 dB (noise 422 uV, 13.6 mV per tone) | missed |
+| f0 after trim, tt / ss / ff at 27 C | 197 to 203 MHz | 198.69 / 200.68 / 199.37 MHz at codes 23 / 51 / 6 | met |
+| f0 with mismatch, 8 dies | 197 to 203 MHz | 198.71 to 200.58 MHz | met |
+| Q after trim, tt / ss / ff | 8 to 12 | 10.43 / 9.94 / 9.48 at Q codes 17 / 27 / 11 | met |
+| Q with mismatch, 8 dies | 8 to 12 | 9.61 to 10.23 | met |
+| Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 11.65 / 9.02, ss 10.41 / 9.72, ff 11.04 / 7.58 | met |
+| ringing fall at 0 and 70 C | at least 20 dB | 72.4 to 80.1 dB | met |
+| Q at -40 and 85 C (stretch) | 5 to 30 | 7.00 to 14.92 | met |
+| selectivity, tt / ss / ff and 4 dies | at least 20 dB | 24.06 / 23.35 / 23.54, dies 23.45 to 24.05 dB | met |
+| power at tt | at most 7.5 mW | 4.189 mW | met |
+| loop phase margin, tt / ss / ff | at least 45 deg | 57.3 / 57.8 / 55.9 deg | met |
+| start-up of reference and rails, tt / ss / ff | at most 10 us | 1.371 / 1.867 / 1.316 us | met |
+| start-up of the core, 0 and 70 C | at most 10 us | 1.672 to 2.230 us | met |
+| largest and smallest f0 step | at most 1.5 %, at least 0 | not judged in this run: its model bench ran past its 30 minute time-out while other runs shared the cores; 1.446 / 1.353 / 1.418 % largest at tt / ss / ff before the tails (CI run of c67e1ad) | see CI |
+| dynamic range at tt | at least 40 dB | 29.54 dB (noise 453 uV, 13.6 mV per tone) | missed |
 | model f0 | at most 3 % | model not built | open |
-| f0 drift 0 to 70 C (stretch) | at most 12 % | -1.82 to 0.83 % | met |
+| f0 drift 0 to 70 C (stretch) | at most 12 % | -1.78 to 0.84 % | met |
 
-`signoff run signoff/biquad.toml` passes DRC (0 errors), LVS and extraction of the 110 x 123 um core and catches the planted layout fault; its f0 row is met on the extracted core but counts as schematic until the other blocks are drawn.
+The start-up at ss is at 1.08 V and -40 C with the 27 C codes, where the core used to lock into a limit cycle; the cross pair's tails fixed it (doc/failures.rst). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 126 um core and catches the planted layout fault; its f0 row is met on the extracted core but counts as schematic until the other blocks are drawn.
 
 ## Use
 
