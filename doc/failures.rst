@@ -105,6 +105,16 @@ Step transient of 70 s
    The trim's confirming step ran 420 ns at 20 ps steps. Fix: 170 ns at 50 ps
    steps, which still resolves 40 points in a 200 MHz period.
 
+Model bench at its time-out
+   In ``.ci/run`` on a clean clone of 116b334 the model bench stopped 29.9
+   minutes after its start at tt, ss and ff, at the 30 minute time-out, so
+   f0_step and f0_monotonic gave no value. It makes a trim and 128 AC runs
+   of the whole macro, each about 13 s with the other benches on the cores,
+   most of it the gmin stepping of the operating point; the tails of INV3
+   and INV4 added to it. Fix: ``minutes = 45`` on the bench in
+   ``signoff/pistune.toml``, not yet run in CI. Cutting the operating
+   point's cost is left open.
+
 Revision on the core rail
 -------------------------
 

@@ -21,7 +21,7 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `signoff run signoff/pistune.toml` on commit 486fede in the work tree (8 cores, 97 minutes while other runs shared the cores), with the core extracted from its layout and the other blocks as schematics; `.ci/run` on a clean clone of the commit that adds these documents repeats it, and its time and step figures are in the closing note of issue 6. In that run every row was met but dr, missed, and the rows of the model bench (f0 steps, model f0), which gave no value; unmet rows are listed in `signoff/pending`, and the verdict expected of CI is SIGNOFF OPEN.
+From `signoff run signoff/pistune.toml` on commit 486fede in the work tree (8 cores, 97 minutes while other runs shared the cores), with the core extracted from its layout and the other blocks as schematics; `.ci/run` on a clean clone of the commit that adds these documents repeats it, but in it too the model bench reached its 30 minute time-out at every corner; the bench now has 45 minutes, not yet run in CI (doc/failures.rst). In that run every row was met but dr, missed, and the rows of the model bench (f0 steps, model f0), which gave no value; unmet rows are listed in `signoff/pending`, and the verdict expected of CI is SIGNOFF OPEN.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
@@ -37,7 +37,7 @@ From `signoff run signoff/pistune.toml` on commit 486fede in the work tree (8 co
 | loop phase margin, tt / ss / ff | at least 45 deg | 57.3 / 57.8 / 55.9 deg | met |
 | start-up of reference and rails, tt / ss / ff | at most 10 us | 1.371 / 1.867 / 1.316 us | met |
 | start-up of the core, 0 and 70 C | at most 10 us | 1.672 to 2.230 us | met |
-| largest and smallest f0 step | at most 1.5 %, at least 0 | not judged in this run: its model bench ran past its 30 minute time-out while other runs shared the cores; 1.446 / 1.353 / 1.418 % largest at tt / ss / ff before the tails (CI run of c67e1ad) | see CI |
+| largest and smallest f0 step | at most 1.5 %, at least 0 | not judged in this run: its model bench ran past its 30 minute time-out while other runs shared the cores; 1.446 / 1.353 / 1.418 % largest at tt / ss / ff before the tails (CI run of c67e1ad) | open: no value |
 | dynamic range at tt | at least 40 dB | 29.54 dB (noise 453 uV, 13.6 mV per tone) | missed |
 | model f0 | at most 3 % | model not built | open |
 | f0 drift 0 to 70 C (stretch) | at most 12 % | -1.78 to 0.84 % | met |
