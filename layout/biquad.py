@@ -240,6 +240,8 @@ for row in (mnf, mpf):
         bar_to(half, row, role, 49.3)
 
 # inv5 / inv6 in their own vq well, over the gap that holds the cross pair's tail resistors
+# resistor bodies start 1 um above the ntap well (0.8 um over the bus) plus the 0.61 um head; the
+# next band's ptap bus sits 0.6 um above the longer resistor's 0.61 um head
 TAIL_BASE = b2["top"] + 2.41
 TAIL_SPACE = 2.41 + max(SIZES["rtp"]["l"], SIZES["rtn"]["l"]) + 1.21
 b3 = band(b2["top"] + TAIL_SPACE, finger("m5n"), 1.3, finger("m5p"))

@@ -63,7 +63,7 @@ xm6n outn outn vss vss sg13_lv_nmos w=20u l=1u ng=4
 xm6p outn outn vq vq sg13_lv_pmos w=64u l=1u ng=16
 
 * output capacitors
-* 0.73 pF of mim beside about 3 pF of device capacitance; the wider inv3 and inv4 took the rest
+* 0.73 pF of mim beside about 3 pF of device and wiring capacitance, which the wider inv3 and inv4 raised
 xcop outp vss cap_cmim w=22u l=22u
 xcon outn vss cap_cmim w=22u l=22u
 
