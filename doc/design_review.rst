@@ -32,7 +32,10 @@ Findings
      - The f0 string hangs from a replica of the feedback NMOS at a replica
        of the core trip point and carries a copy of the core rail's reference
        current, so each tap sets an overdrive (R16).
-     - First-cut sweep below; rows f0_step, f0_monotonic, f0
+     - Review sweep below; rows f0_step, f0_monotonic, f0. f0 met at every
+       corner (sign-off run of 486fede and CI of 116b334, extracted core); f0_step and f0_monotonic gave no value there, since
+       the model bench reached its time-out (doc/failures.rst); last met in
+       the CI run of c67e1ad, before the tails, at 1.446 % largest.
    * - R2
      - The transconductance of the inverters may move 2.5 to 5 times over
        process and supply.
@@ -40,7 +43,8 @@ Findings
      - INV1 to INV4 sit on the core rail, so their current follows the
        reference. gm times R of the INV1 replica is 4.0 at ss, 4.5 at tt and
        4.8 at ff (core rail bench, 27 C).
-     - First-cut measurement below
+     - Core rail bench at 27 C on a tree before the tails (figures in the
+       fix column); not rerun since, as the core rail is unchanged.
    * - R3
      - Magnitude alone cannot tell +B from -B, so a trim could stop on
        right-half-plane poles that read Q = 10.
@@ -48,67 +52,77 @@ Findings
      - The tester returns the complex response and Q is signed from the phase
        slope at the peak. The search climbs from the low-Q side and a step
        transient confirms the final codes.
-     - tests/test_trim.py (negative B must fail); rows q, q_mismatch, q_0_70
+     - tests/test_trim.py (negative B must fail; 57 tests passed in CI of
+       116b334); rows q, q_mismatch, q_0_70, met (sign-off run of 486fede and CI of 116b334, extracted core).
    * - R4
      - A 150 to 260 MHz sweep is narrower than the spread at one code.
      - serious
      - Coarse log sweep from 50 MHz to 1 GHz, then a fine sweep of
        f0 (1 +- 1/2).
      - tests/test_trim.py (peak below and above the fine window, truncated
-       fine sweep); rows f0 at ss and ff
+       fine sweep; passed in CI of 116b334); rows f0 at ss and ff, met
+       (sign-off run of 486fede and CI of 116b334, extracted core).
    * - R5
      - g_d' is negative at Q = 10, so budgeting drift on it as a loss puts
        the poles in the right half-plane.
      - serious
      - Drift is budgeted on 1/Q. The Q code sets the supply at which an INV5
        replica carries a chosen fraction of an INV4 replica's current.
-     - drift bench at 0 and 70 C; rows q_0_70, ringdown_0_70
+     - drift bench at 0 and 70 C; rows q_0_70, ringdown_0_70. Q 7.58 to
+       11.65, ringing falling at least 72.4 dB (sign-off run of 486fede and CI of 116b334, extracted core).
    * - R6
      - With 27 C codes the core may oscillate when cold, and a symmetric
        netlist stays balanced even when unstable.
      - serious
      - The start-up bench kicks the input with 1 mV differential during the
        supply ramp.
-     - startup bench; rows rail_startup, core_startup
+     - startup bench; rows rail_startup, core_startup. Rails settled in
+       1.316 to 1.867 us and the core in 1.672 to 2.308 us at every corner
+       and at 0 and 70 C (sign-off run of 486fede and CI of 116b334, extracted core).
    * - R7
      - vq ripple at the 2 MHz tone spacing modulates gm5 and sets IM3.
      - serious
      - Flipped-voltage-follower pass device inside the slow amplifier loop,
        16 pF on vq; z_vq_ohm is 28 ohm at tt. INV5's PMOS runs at 0.23 V
        of overdrive at the trimmed code at tt and 0.09 V at ss (R26).
-     - rail bench prints z_vq_ohm; dr bench; row dr
+     - rail bench prints z_vq_ohm; dr bench; row dr. z_vq_ohm 27.0 ohm at
+       tt, 38.4 at ss and 23.9 at ff; dr missed at 29.54 dB (sign-off run of 486fede and CI of 116b334, extracted core).
    * - R8
      - A fixed fraction of vdd cannot reach the needed negative g_d' at ss.
      - serious
      - Replica-set Q ratio with both replicas on vc. ss trims to Q = 9.66 at
        Q code 28.
-     - First-cut measurement below; row q
+     - row q: met at every corner, ss at Q code 27 of 31 (sign-off run of 486fede and CI of 116b334, extracted core).
    * - R9
      - The rail amplifier's NMOS pair has no input range at the top setpoint
        at ss 1.08 V.
      - minor
      - Matched rppd dividers bring both inputs to 2/3 of the setpoint. The
        divider tap and the amplifier input are the pins fbtap and fb.
-     - rail bench at ss
+     - rail bench at ss: lowest margin 57.8 deg over every loop (sign-off run of 486fede and CI of 116b334, extracted core).
    * - R10
      - A current-sink bleeder adds no conductance and leaves about 1 degree
        of margin at the lightest load.
      - minor
      - The 44 kohm feedback divider is the bleeder.
-     - rail bench at both Q code ends; row rail_phase_margin
+     - rail bench at both Q code ends; row rail_phase_margin, met at 55.9
+       to 57.8 deg (sign-off run of 486fede and CI of 116b334, extracted core).
    * - R11
      - With a fixed gate bias the follower source leaves its current source
        too little headroom at ss, -40 C, 1.08 V.
      - minor
      - The follower gate bias comes from a replica follower whose source sits
        an rppd drop below vdd.
-     - dr and tones benches at ss
+     - tones bench at ss: selectivity 23.35 dB, met (sign-off run of 486fede and CI of 116b334, extracted core). The dr bench
+       runs at tt only, as the specification asks, so the follower's
+       headroom at ss, -40 C is not covered by a distortion run.
    * - R12
      - One Q step moves f0 by a third of an f0 step, so the trim can
        alternate.
      - minor
      - Hysteresis of a quarter step on each code.
-     - tests/test_trim.py (coupled case converges, fails without hysteresis)
+     - tests/test_trim.py (coupled case converges, fails without
+       hysteresis); passed in CI of 116b334.
    * - R13
      - The DC latch margin was stated with vq up.
      - minor
@@ -122,7 +136,9 @@ Findings
      - The benches cost about 86 CPU minutes before faults.
      - minor
      - signoff spreads the runs over all cores.
-     - CI time in the README
+     - CI time: 4686 s for the spec stage of pistune in CI of 116b334 on
+       8 cores, where the model bench hit its time-out; not yet recorded
+       for a whole green run.
    * - R15
      - vq as a fixed fraction of vdd does not hold gm5/gm4.
      - minor
@@ -135,7 +151,8 @@ Findings
      - serious
      - The trim succeeds only with f0 within 197 to 203 MHz and Q within
        8 to 12, and raises an error naming the codes otherwise.
-     - tests/test_trim.py (Q out of reach at the highest code must fail)
+     - tests/test_trim.py (Q out of reach at the highest code must fail);
+       passed in CI of 116b334.
    * - C2
      - Start-up settling measured against the end of the transient passes
        when a DAC or the rail settles in a wrong state.
@@ -143,7 +160,8 @@ Findings
      - vq, V_CN, V_CP and the core outputs are measured against the trimmed
        DC operating point at the run's temperature, and a node that never
        arrives is an error.
-     - startup bench
+     - startup bench: every run arrived within 1 % of its operating point
+       (sign-off run of 486fede and CI of 116b334, extracted core).
    * - C3
      - The rail bench opens only the outer loop, so the fast follower loop
        inside the rail is not shown.
@@ -268,8 +286,8 @@ Findings
      - The plan claimed an R·C spread of 1.4.
      - minor
      - Spread budget 1.75 against the 1.49 of R·C.
-     - Review sweep spread: 1.697 to 1.780 over the f0 codes (open at
-       codes 16 to 48).
+     - Review sweep spread: 1.697 to 1.760 over the f0 codes on c69ea06
+       (open at codes 24 to 40; not rerun on 486fede).
 
 Schematic and extraction
 ------------------------

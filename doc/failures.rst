@@ -262,6 +262,19 @@ Limit cycle at ss, -40 C
    needed 1/Q between ss with wcs passives and ss with bcs passives, so
    the width is set between the two.
 
+Tail bars off the 5 nm grid
+   The first drawing of the tails put the cross pair's three metal2 bars at
+   a sixth, a half and five sixths of a 3.64 um finger, so their via pads
+   left the drawing grid (DRC Offgrid on metal1, metal2, via1 and via2).
+   Fix: the bar positions are snapped to the grid in ``layout/biquad.py``.
+
+Co units cut off from vss
+   When Co's MIM shrank from 26 to 22 um its blocks stayed centred in the
+   slots of Cd's size, and the strap that joins their bottom plates to the
+   dummy ring stopped 2 um short: LVS found one bottom plate a side on a
+   net of its own. Fix: the strap runs to the top edge of the slot, not of
+   the block.
+
 Core rail
 ~~~~~~~~~
 
