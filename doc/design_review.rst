@@ -187,11 +187,13 @@ Findings
        at a replica trip point, so each tap sets an overdrive.
      - Review sweep at tt, ss and ff; rows f0, f0_step, f0_monotonic.
        Trim succeeds at tt, ss and ff at f0 codes 23, 51 and 6 (sign-off run of 486fede).
-       Review sweep (commit c69ea06, INV3 and INV4 at 1.2 times; not
-       rerun on 486fede): spread 1.697 to 1.760 against 1.75, missed by up
-       to 0.6 % at codes 24 to 40; steps 0.77 to 1.53 % at 27 C against
-       the 1.0 to 1.4 % budget and a step ratio up to 1.37 against 1.18 at
-       the ends of the range (open).
+       Review sweep of 76ae0d6 (present sizing): spread 1.661 to 1.756
+       against 1.75, missed by up to 0.3 % at codes 24 and 32; steps 0.74
+       to 1.49 % at 27 C against the 1.0 to 1.4 % budget and a step ratio
+       up to 1.40 against 1.18 at the ends of the range (open). Model bench
+       at each corner's own temperature: largest step 1.422 % at tt and
+       1.348 % at ss, smallest 0.852 and 1.147 % (signoff sim of the
+       work tree after 76ae0d6).
    * - R17
      - The in-band noise is 4.3 mV rms because u is about 30 and Co about
        0.12 pF.
@@ -225,10 +227,10 @@ Findings
      - minor
      - Coupling budget 0.6 at the trimmed Q code.
      - Review sweep (peak and 1/Q at f0 codes 0 and 63, coupling).
-       Missed on c69ea06 (not rerun on 486fede): coupling 0.641 at tt,
-       0.925 at ss, 0.474 at ff, and with the trimmed Q code f0 code 0 has
-       1/Q of -0.121 at tt and -0.519 at ss (right-half-plane poles), since
-       u is 4.9 instead of 7. Open.
+       Missed on 76ae0d6: coupling 0.629 at tt, 0.898 at ss, 0.455 at ff,
+       and with the trimmed Q code f0 code 0 has 1/Q of -0.0959 at tt and
+       -0.4684 at ss (right-half-plane poles), since u is 5.0 instead of 7.
+       Open.
    * - R21
      - At tt, -40 C, with the 27 C codes Q reads 143.5 and the ringing does
        not decay.
@@ -250,19 +252,18 @@ Findings
      - INV1 and INV2 run in moderate inversion (gm/I near 31 per volt for
        the inverter) at 0.67 mA each, sized from the rail's headroom at ss.
      - Core rail headroom at ss; rows f0 and q at ss. Operating point of the whole macro at ss 1.08 V 27 C with its trimmed codes 51 and 27 (commit 486fede, extracted core): vc at 0.916 V, so the pass device keeps 164 mV of headroom with the whole core current, against the 50 mV budget; f0 and q met at ss (sign-off run of 486fede, extracted core).
-       Design point at tt in the review sweep of c69ea06 (INV3 and INV4 at
-       1.2 times): u 4.87, Co 3.50 pF, Ct 2.28 pF, gm1 21.3 mS, gf
-       0.611 mS, Q0 0.899, coupling 0.641.
+       Design point at tt in the review sweep of 76ae0d6: u 5.00, Co
+       3.37 pF, Ct 2.28 pF, gm1 21.0 mS, gf 0.593 mS, Q0 0.944, coupling
+       0.629.
    * - R24
      - The Q window contradicts itself across the R·C corners.
      - serious
      - The window runs from above 0.19 at code 0 to below 0.07 at code 31,
        with stability required only where the trim goes.
      - Review sweep at tt, ss, ff; rows q, q_mismatch. The window was widened after the first run at ss missed it (see the failures); ss trims at Q code 27 of 31, tt at 17, ff at 11, and ss transistors with bcs passives at 2 (sign-off run of 486fede and a scratch deck at that crossing).
-       Review sweep of c69ea06 (not rerun on 486fede, which trims five
-       to seven codes higher): 1/Q from 0.2473 to -0.1567 at tt, 0.2440
-       to 0.0240 at ss and 0.1829 to -0.2687 at ff; the low-Q end misses
-       0.19 at ff (open).
+       Review sweep of 76ae0d6: 1/Q from 0.3225 to -0.0948 at tt, 0.2964
+       to 0.0743 at ss and 0.2697 to -0.2095 at ff; the high-Q end misses
+       0.07 at ss by 0.004 (open, four codes above the trimmed code).
    * - R25
      - A vc impedance of 25 ohm gives rail IM3 near -39 dBc.
      - serious
@@ -286,8 +287,8 @@ Findings
      - The plan claimed an R·C spread of 1.4.
      - minor
      - Spread budget 1.75 against the 1.49 of R·C.
-     - Review sweep spread: 1.697 to 1.760 over the f0 codes on c69ea06
-       (open at codes 24 to 40; not rerun on 486fede).
+     - Review sweep spread: 1.661 to 1.756 over the f0 codes on 76ae0d6
+       (open at codes 24 and 32).
 
 Schematic and extraction
 ------------------------
@@ -316,9 +317,9 @@ Where the low-Q level's pass device is in triode (ss transistors at 1.08 V,
 at -40 and 27 C, and ff at 1.08 V and 85 C, where the loop gain peaks at
 0.28) that loop never crosses unity. Slow and cold is the ss corner of CI, so
 its start-up comes from the sign-off run of 486fede. The other five start-up
-runs on 486fede were started beside the sign-off run, starved of CPU and
-stopped, so their figures are still those of commit 9a5f822, before the
-tails (listed as crossings_startup in ``signoff/pending``).
+runs are from commit 76ae0d6, the same sizing (``signoff sim runs/crossings.toml
+startup --corner NAME --samples 0``); the codes they trim to at 27 C are
+given beside them.
 
 .. list-table::
    :header-rows: 1
@@ -330,27 +331,27 @@ tails (listed as crossings_startup in ``signoff/pending``).
    * - ss, wcs passives, 1.08 V, -40 C
      - 57.8 deg (buffer loop)
      - 1.867 us (486fede)
-     - 2.308 us (486fede)
+     - 2.308 us (486fede, codes 51, 27)
    * - ff, bcs passives, 1.08 V, 85 C
      - 55.2 deg (Q rail outer loop)
-     - 1.204 us (9a5f822)
-     - 1.655 us (9a5f822)
+     - 1.177 us
+     - 1.686 us (codes 16, 13)
    * - ss transistors, bcs passives, 1.08 V, 27 C
      - 57.0 deg (buffer loop)
-     - 1.599 us (9a5f822)
-     - 2.199 us (9a5f822)
+     - 1.386 us
+     - 1.821 us (codes 37, 2)
    * - ff transistors, wcs passives, 1.32 V, 27 C
      - 45.7 deg (Q rail inner loop at Q code 0)
-     - 1.386 us (9a5f822)
-     - 1.880 us (9a5f822)
+     - 1.317 us
+     - 1.942 us (codes 19, 19)
    * - sf, 1.2 V, 27 C
      - 57.2 deg
-     - 1.287 us (9a5f822)
-     - 1.626 us (9a5f822)
+     - 1.233 us
+     - 1.624 us (codes 27, 17)
    * - fs, 1.2 V, 27 C
      - 57.3 deg
-     - 1.972 us (9a5f822)
-     - 2.360 us (9a5f822)
+     - 1.765 us
+     - 2.492 us (codes 21, 17)
 
 Before the tails of INV3 and INV4 the start-up at slow and cold never settled:
 the core locked into a full-swing limit cycle that a 1 V kick also started
@@ -358,8 +359,8 @@ the core locked into a full-swing limit cycle that a 1 V kick also started
 1 V kicks at slow and cold decay. With ss transistors and bcs passives the
 first drawing of the tails, 1.2 times as wide, left the trim short of Q at
 the low-Q end (Q = 18.4 at Q code 0); the present sizing trims there at
-f0 code 37 and Q code 2 (scratch kick deck on 486fede's extracted core,
-which then rang down from a 1 V kick). With fast transistors and slow
+f0 code 37 and Q code 2 (start-up run above, and a scratch kick deck on
+486fede's extracted core, which then rang down from a 1 V kick). With fast transistors and slow
 passives the inner loop of the Q rail keeps 45.7 degrees at Q code 0, which
 meets the 45 degree row but not the 55 degree budget of the plan; the low-Q
 end asks vq for about 1.14 V.

@@ -111,9 +111,18 @@ Model bench at its time-out
    f0_step and f0_monotonic gave no value. It makes a trim and 128 AC runs
    of the whole macro, each about 13 s with the other benches on the cores,
    most of it the gmin stepping of the operating point; the tails of INV3
-   and INV4 added to it. Fix: ``minutes = 45`` on the bench in
-   ``signoff/pistune.toml``, not yet run in CI. Cutting the operating
-   point's cost is left open.
+   and INV4 added to it. ``minutes = 45`` did not cure it: in CI of 76ae0d6
+   the bench was stopped at ss after 45 minutes. Cause: every run solved
+   the operating point of the whole macro from nothing, about 1600 Newton
+   iterations of gmin stepping (15 s at ss alone), since direct Newton
+   iteration never converges on it. Fix: the tester keeps the operating
+   point of its last AC run (``.options keepopinfo``) and gives it to the
+   next run as nodesets, which takes a nearby code's operating point in
+   about five iterations; the model bench sweeps the f0 codes in order,
+   each first with one sweep of +-30 % around the step above the last
+   peak. The bench then took 13 minutes at tt and 12.5 at ss beside seven
+   other runs (signoff sim of the work tree after 76ae0d6), with the same
+   trims and step figures as before.
 
 Revision on the core rail
 -------------------------

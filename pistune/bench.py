@@ -10,8 +10,11 @@ from pistune.response import MeasurementError
 from pistune.tester import SimulationError, Tester
 
 TRIM_TEMP = 27
+TRIM_NAME = "trim"
 PEAK_SPAN = 0.5
 PEAK_POINTS = 501
+NEAR_SPAN = 0.3
+NEAR_POINTS = 211
 
 
 def figure(name, value, digits=3):
@@ -20,13 +23,22 @@ def figure(name, value, digits=3):
 
 def trimmed():
     """Trims at 27 C in a tester of its own, as every bench that needs codes must."""
-    tester = Tester(temp=TRIM_TEMP, name="trim")
+    tester = Tester(temp=TRIM_TEMP, name=TRIM_NAME)
     return trim.trim(tester)
 
 
-def peak_frequency(tester, fcode, qcode):
+def peak_frequency(tester, fcode, qcode, guess=None):
     """Peak of the response, from the coarse sweep and a fine sweep of 0.2 % steps over +-50 % around it.
-    Q may be low or negative away from the trimmed codes, so band edges are not needed here."""
+    Q may be low or negative away from the trimmed codes, so band edges are not needed here. With a
+    guess, a sweep of 0.25 % steps over +-30 % around it comes first, and the two sweeps above
+    follow only if it holds no clear peak."""
+    if guess is not None:
+        near = np.geomspace(guess / (1 + NEAR_SPAN), guess * (1 + NEAR_SPAN), NEAR_POINTS)
+        try:
+            frequency, _ = response.peak(near, tester.response(fcode, qcode, near))
+            return frequency
+        except MeasurementError:
+            pass
     center, _ = response.peak(trim.COARSE, tester.response(fcode, qcode, trim.COARSE))
     fine = np.linspace(center * (1 - PEAK_SPAN), center * (1 + PEAK_SPAN), PEAK_POINTS)
     frequency, _ = response.peak(fine, tester.response(fcode, qcode, fine))

@@ -78,7 +78,7 @@ class Tester:
     and the mixer load. Each call is a fresh ngspice run on the same circuit, so a mismatch draw
     made from the header's seed is the same in every run."""
 
-    def __init__(self, temp=None, folder=None, header=None, netlist=None, vdd=None, name="tester"):
+    def __init__(self, temp=None, folder=None, header=None, netlist=None, vdd=None, name="tester", start=None):
         self.header = Path(header or os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
         self.vdd = float(vdd if vdd is not None else os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -87,6 +87,16 @@ class Tester:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.environment = _environment(self.folder)
         self.runs = 0
+
+        # The operating point of the last sweep, given to the next run as nodesets. A cold
+        # operating point of the whole macro takes about 1600 iterations of gmin stepping, while
+        # one started from a nearby code takes about five. start names another tester beside this one
+        # (the trim's) whose last operating point seeds this one.
+        self.nodesets = self.folder / "nodesets.inc"
+        self.nodesets.unlink(missing_ok=True)
+        seed = self.folder.parent / str(start) / self.nodesets.name
+        if start is not None and seed.exists():
+            self.nodesets.write_text(seed.read_text())
 
     # circuit
     def circuit(self, fcode, qcode, supply=None, inputs=None, ramp=None, split=False):
@@ -124,6 +134,8 @@ class Tester:
             lines += _split_top()
         else:
             lines.append(f"xdut vdd 0 vref inp inn voutp voutn {' '.join(pins)} pistune")
+        if not (ramp or split) and self.nodesets.exists():
+            lines.append(f".include {self.nodesets.name}")
         lines += [f"cloadp voutp 0 {LOAD_FARADS}",
                   f"cloadn voutn 0 {LOAD_FARADS}",
                   f"rload voutp voutn {LOAD_OHMS}"]
@@ -153,6 +165,18 @@ class Tester:
             raise SimulationError(f"{deck}: {reason}")
         return output
 
+    def _keep_operating_point(self, path):
+        """Nodesets for every node inside the macro, from a printed operating point. Nodes of the
+        bench are left out, since another bench may not have them."""
+        lines = []
+        for line in (self.folder / path).read_text().splitlines():
+            words = line.split()
+            if len(words) == 3 and words[1] == "=" and words[0].startswith("xdut.") and "#" not in words[0]:
+                lines.append(f".nodeset v({words[0]})={words[2]}")
+        if not lines:
+            raise SimulationError(f"{path} holds no operating point of the macro")
+        self.nodesets.write_text("\n".join(lines) + "\n")
+
     def table(self, path, columns):
         data = np.loadtxt(self.folder / path, ndmin=2)
         if data.shape[1] < columns:
@@ -168,9 +192,10 @@ class Tester:
             sweep = f"ac dec {per_decade} {freqs[0]:.6g} {freqs[-1] * 1.0001:.6g}"
         else:
             sweep = f"ac lin {len(freqs)} {freqs[0]:.9g} {freqs[-1]:.9g}"
-        self.run("ac", self.circuit(fcode, qcode),
-                 f"{sweep}\nlet h = v(voutp) - v(voutn)\nwrdata ac.txt h")
+        self.run("ac", self.circuit(fcode, qcode) + "\n.options keepopinfo",
+                 f"{sweep}\nlet h = v(voutp) - v(voutn)\nwrdata ac.txt h\nsetplot op1\nprint all > op.txt")
         data = self.table("ac.txt", 3)
+        self._keep_operating_point("op.txt")
         h = data[:, 1] + 1j * data[:, 2]
         return np.interp(freqs, data[:, 0], h.real) + 1j * np.interp(freqs, data[:, 0], h.imag)
 
