@@ -33,9 +33,9 @@ Findings
        of the core trip point and carries a copy of the core rail's reference
        current, so each tap sets an overdrive (R16).
      - Review sweep below; rows f0_step, f0_monotonic, f0. f0 met at every
-       corner (sign-off run of 486fede and CI of 116b334, extracted core); f0_step and f0_monotonic gave no value there, since
-       the model bench reached its time-out (doc/failures.rst); last met in
-       the CI run of c67e1ad, before the tails, at 1.446 % largest.
+       corner (CI of c8d22c0, extracted core); f0_step and f0_monotonic met
+       there, with steps from 0.714 to 1.422 % over the three corners at
+       their own temperatures.
    * - R2
      - The transconductance of the inverters may move 2.5 to 5 times over
        process and supply.
@@ -128,7 +128,7 @@ Findings
      - minor
      - gm1 + gm5n is about 21 mS against 1.5 gm4 with INV5's PMOS off, a
        figure of the earlier sizing. At the present sizing gm1 + gm5n is
-       22.1 mS against 1.5 gm4 = 6.9 mS at tt (review sweep).
+       21.8 mS against 1.5 gm4 = 6.2 mS at tt (review sweep of 76ae0d6).
      - startup bench with the kick: the core settles at every corner at 0
        and 70 C and at ss -40 C (sign-off run of 486fede, extracted core);
        before the tails of INV3 and INV4 it locked at ss -40 C
@@ -136,9 +136,11 @@ Findings
      - The benches cost about 86 CPU minutes before faults.
      - minor
      - signoff spreads the runs over all cores.
-     - CI time: 4686 s for the spec stage of pistune in CI of 116b334 on
-       8 cores, where the model bench hit its time-out; not yet recorded
-       for a whole green run.
+     - CI time: 68 minutes in all on 8 cores, 3266 s of it the spec stage
+       of pistune and 466 s its planted fault (CI of c8d22c0), after each
+       tester run was started from the last operating point; far above
+       the 15 minutes planned, since about 40 bench runs each make their
+       own trim (open).
    * - R15
      - vq as a fixed fraction of vdd does not hold gm5/gm4.
      - minor
@@ -191,9 +193,9 @@ Findings
        against 1.75, missed by up to 0.3 % at codes 24 and 32; steps 0.74
        to 1.49 % at 27 C against the 1.0 to 1.4 % budget and a step ratio
        up to 1.40 against 1.18 at the ends of the range (open). Model bench
-       at each corner's own temperature: largest step 1.422 % at tt and
-       1.348 % at ss, smallest 0.852 and 1.147 % (signoff sim of the
-       work tree after 76ae0d6).
+       at each corner's own temperature: largest step 1.422, 1.348 and
+       1.379 % at tt, ss and ff, smallest 0.852, 1.147 and 0.714 %, so
+       f0_step and f0_monotonic are met (CI of c8d22c0).
    * - R17
      - The in-band noise is 4.3 mV rms because u is about 30 and Co about
        0.12 pF.

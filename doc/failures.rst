@@ -122,7 +122,9 @@ Model bench at its time-out
    each first with one sweep of +-30 % around the step above the last
    peak. The bench then took 13 minutes at tt and 12.5 at ss beside seven
    other runs (signoff sim of the work tree after 76ae0d6), with the same
-   trims and step figures as before.
+   trims and step figures as before, and in CI of c8d22c0 it finished at
+   every corner, with f0_step and f0_monotonic met. The whole CI run fell
+   from 98 to 68 minutes.
 
 Revision on the core rail
 -------------------------

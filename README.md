@@ -21,7 +21,7 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `signoff run signoff/pistune.toml` on commit 486fede in the work tree (8 cores, 97 minutes while other runs shared the cores), with the core extracted from its layout and the other blocks as schematics; `.ci/run` on a clean clone of the commit that adds these documents repeats it, but in it too the model bench reached its 30 minute time-out at every corner; the bench now has 45 minutes, not yet run in CI (doc/failures.rst). In that run every row was met but dr, missed, and the rows of the model bench (f0 steps, model f0), which gave no value; unmet rows are listed in `signoff/pending`, and the verdict expected of CI is SIGNOFF OPEN.
+From `.ci/run` on a clean clone of commit c8d22c0 with HOME empty (8 cores, 68 minutes in all, 54 of them the specification rows of `signoff/pistune.toml`), with the core extracted from its layout and the other blocks as schematics. Every row was met but dr, missed, and model f0, whose Verilog-A model is not built yet; both are listed in `signoff/pending`, and both configurations end SIGNOFF OPEN. The whole CI run is still far above the 15 minutes planned for it, since each of about 40 bench runs makes its own trim and the start-up and drift benches run long transients.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
@@ -30,14 +30,14 @@ From `signoff run signoff/pistune.toml` on commit 486fede in the work tree (8 co
 | Q after trim, tt / ss / ff | 8 to 12 | 10.43 / 9.94 / 9.48 at Q codes 17 / 27 / 11 | met |
 | Q with mismatch, 8 dies | 8 to 12 | 9.61 to 10.23 | met |
 | Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 11.65 / 9.02, ss 10.41 / 9.72, ff 11.04 / 7.58 | met |
-| ringing fall at 0 and 70 C | at least 20 dB | 72.4 to 80.1 dB | met |
+| ringing fall at 0 and 70 C | at least 20 dB | 72.4 to 80.0 dB | met |
 | Q at -40 and 85 C (stretch) | 5 to 30 | 7.00 to 14.92 | met |
 | selectivity, tt / ss / ff and 4 dies | at least 20 dB | 24.06 / 23.35 / 23.54, dies 23.45 to 24.05 dB | met |
 | power at tt | at most 7.5 mW | 4.189 mW | met |
 | loop phase margin, tt / ss / ff | at least 45 deg | 57.3 / 57.8 / 55.9 deg | met |
 | start-up of reference and rails, tt / ss / ff | at most 10 us | 1.371 / 1.867 / 1.316 us | met |
 | start-up of the core, 0 and 70 C | at most 10 us | 1.672 to 2.230 us | met |
-| largest and smallest f0 step | at most 1.5 %, at least 0 | not judged in this run: its model bench ran past its 30 minute time-out while other runs shared the cores; 1.446 / 1.353 / 1.418 % largest at tt / ss / ff before the tails (CI run of c67e1ad) | open: no value |
+| largest and smallest f0 step | at most 1.5 %, at least 0 | 1.422 / 1.348 / 1.379 % largest, 0.852 / 1.147 / 0.714 % smallest at tt / ss / ff | met |
 | dynamic range at tt | at least 40 dB | 29.54 dB (noise 453 uV, 13.6 mV per tone) | missed |
 | model f0 | at most 3 % | model not built | open |
 | f0 drift 0 to 70 C (stretch) | at most 12 % | -1.78 to 0.84 % | met |
