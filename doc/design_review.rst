@@ -128,7 +128,7 @@ Findings
      - minor
      - gm1 + gm5n is about 21 mS against 1.5 gm4 with INV5's PMOS off, a
        figure of the earlier sizing. At the present sizing gm1 + gm5n is
-       21.8 mS against 1.5 gm4 = 6.2 mS at tt (review sweep of 76ae0d6).
+       21.8 mS against 1.5 gm4 = 6.2 mS at tt (review sweep of 76ae0d6, extracted core).
      - startup bench with the kick: the core settles at every corner at 0
        and 70 C and at ss -40 C (sign-off run of 486fede, extracted core);
        before the tails of INV3 and INV4 it locked at ss -40 C
@@ -189,13 +189,13 @@ Findings
        at a replica trip point, so each tap sets an overdrive.
      - Review sweep at tt, ss and ff; rows f0, f0_step, f0_monotonic.
        Trim succeeds at tt, ss and ff at f0 codes 23, 51 and 6 (sign-off run of 486fede).
-       Review sweep of 76ae0d6 (present sizing): spread 1.661 to 1.756
+       Review sweep of 76ae0d6 (present sizing, extracted core): spread 1.661 to 1.756
        against 1.75, missed by up to 0.3 % at codes 24 and 32; steps 0.74
        to 1.49 % at 27 C against the 1.0 to 1.4 % budget and a step ratio
        up to 1.40 against 1.18 at the ends of the range (open). Model bench
        at each corner's own temperature: largest step 1.422, 1.348 and
        1.379 % at tt, ss and ff, smallest 0.852, 1.147 and 0.714 %, so
-       f0_step and f0_monotonic are met (CI of c8d22c0).
+       f0_step and f0_monotonic are met (CI of c8d22c0, extracted core).
    * - R17
      - The in-band noise is 4.3 mV rms because u is about 30 and Co about
        0.12 pF.
@@ -229,7 +229,7 @@ Findings
      - minor
      - Coupling budget 0.6 at the trimmed Q code.
      - Review sweep (peak and 1/Q at f0 codes 0 and 63, coupling).
-       Missed on 76ae0d6: coupling 0.629 at tt, 0.898 at ss, 0.455 at ff,
+       Missed in the review sweep of 76ae0d6 (extracted core): coupling 0.629 at tt, 0.898 at ss, 0.455 at ff,
        and with the trimmed Q code f0 code 0 has 1/Q of -0.0959 at tt and
        -0.4684 at ss (right-half-plane poles), since u is 5.0 instead of 7.
        Open.
@@ -263,7 +263,7 @@ Findings
      - The window runs from above 0.19 at code 0 to below 0.07 at code 31,
        with stability required only where the trim goes.
      - Review sweep at tt, ss, ff; rows q, q_mismatch. The window was widened after the first run at ss missed it (see the failures); ss trims at Q code 27 of 31, tt at 17, ff at 11, and ss transistors with bcs passives at 2 (sign-off run of 486fede and a scratch deck at that crossing).
-       Review sweep of 76ae0d6: 1/Q from 0.3225 to -0.0948 at tt, 0.2964
+       Review sweep of 76ae0d6 (extracted core): 1/Q from 0.3225 to -0.0948 at tt, 0.2964
        to 0.0743 at ss and 0.2697 to -0.2095 at ff; the high-Q end misses
        0.07 at ss by 0.004 (open, four codes above the trimmed code).
    * - R25
@@ -290,6 +290,7 @@ Findings
      - minor
      - Spread budget 1.75 against the 1.49 of R·C.
      - Review sweep spread: 1.661 to 1.756 over the f0 codes on 76ae0d6
+       (extracted core)
        (open at codes 24 and 32).
 
 Schematic and extraction

@@ -120,7 +120,9 @@ Model bench at its time-out
    next run as nodesets, which takes a nearby code's operating point in
    about five iterations; the model bench sweeps the f0 codes in order,
    each first with one sweep of +-30 % around the step above the last
-   peak. The bench then took 13 minutes at tt and 12.5 at ss beside seven
+   peak. A first try with +-10 % held no clear peak at the high codes,
+   where Q at the trimmed Q code falls to about 5, so every code fell back
+   to the coarse and fine sweeps. The bench then took 13 minutes at tt and 12.5 at ss beside seven
    other runs (signoff sim of the work tree after 76ae0d6), with the same
    trims and step figures as before, and in CI of c8d22c0 it finished at
    every corner, with f0_step and f0_monotonic met. The whole CI run fell

@@ -94,9 +94,8 @@ class Tester:
         # (the trim's) whose last operating point seeds this one.
         self.nodesets = self.folder / "nodesets.inc"
         self.nodesets.unlink(missing_ok=True)
-        seed = self.folder.parent / str(start) / self.nodesets.name
-        if start is not None and seed.exists():
-            self.nodesets.write_text(seed.read_text())
+        if start is not None and (self.folder.parent / start / self.nodesets.name).exists():
+            self.nodesets.write_text((self.folder.parent / start / self.nodesets.name).read_text())
 
     # circuit
     def circuit(self, fcode, qcode, supply=None, inputs=None, ramp=None, split=False):
