@@ -20,9 +20,21 @@ build/layout/biquad.gds: layout/biquad.py
 layout-png: build/layout/biquad.gds
 	$(KLAYOUT) -r layout/snapshot.py
 
-# trim at typical on the schematic
-trim:
-	signoff sim signoff/pistune.toml trim --corner $(CORNER)
+# one trim at one corner on the extracted core, each pass shown as it ends; FCODE and QCODE
+# set the codes it starts from
+START := $(if $(FCODE),--fcode $(FCODE)) $(if $(QCODE),--qcode $(QCODE))
+
+trim: layout
+	@case "$(FCODE)" in ''|[0-9]|[1-5][0-9]|6[0-3]) ;; *) echo "make trim: FCODE must be 0 to 63, not $(FCODE)" >&2; exit 2 ;; esac
+	@case "$(QCODE)" in ''|[0-9]|[12][0-9]|3[01]) ;; *) echo "make trim: QCODE must be 0 to 31, not $(QCODE)" >&2; exit 2 ;; esac
+	@rm -rf build/trim build/trim.out; \
+	signoff sim signoff/pistune.toml trim --corner $(CORNER) --samples 0 --out build/trim \
+		-D start="$(strip $(START))" > build/trim.out 2>&1 & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null && ! ls build/trim/spec/trim/*/command.log >/dev/null 2>&1; do sleep 1; done; \
+	if ls build/trim/spec/trim/*/command.log >/dev/null 2>&1; then \
+		tail -n +1 -F --pid=$$sim build/trim/spec/trim/*/command.log 2>/dev/null | grep --line-buffered '^pass [0-9]'; \
+	fi; \
+	wait $$sim; status=$$?; cat build/trim.out; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

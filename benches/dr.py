@@ -13,7 +13,8 @@ TONES = (199e6, 201e6)
 PRODUCTS = (197e6, 203e6)
 LEVELS = (1e-3, 2e-3)
 SETTLE = 100e-9
-WINDOW = 1e-6
+# one period of the 2 MHz spacing, over which the tones and their products are orthogonal
+WINDOW = 500e-9
 
 
 DEVICE_TOTALS = ("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1")
@@ -73,7 +74,7 @@ def two_tones(tester, result, amplitude):
 
 def run():
     result = bench.trimmed()
-    tester = Tester()
+    tester = Tester(start=bench.TRIM_NAME)
     resonance = trim.characterize(tester, result.fcode, result.qcode)
     noise, shares = in_band_noise(tester, result, resonance)
 

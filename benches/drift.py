@@ -6,13 +6,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pistune import bench, measure, trim
 from pistune.tester import Tester
 
+# a Q of 30 still falls about 23 dB between the windows, and a growing ring rises
 EARLY = (20e-9, 70e-9)
-LATE = (350e-9, 400e-9)
+LATE = (150e-9, 200e-9)
 
 
 def run():
     result = bench.trimmed()
-    tester = Tester()
+    tester = Tester(start=bench.TRIM_NAME)
 
     # the 27 C codes at this run's temperature
     resonance = trim.characterize(tester, result.fcode, result.qcode)

@@ -7,8 +7,11 @@ from pistune import bench, measure
 from pistune.tester import Tester
 
 RAMP = 1e-6
-# past the 10 us limit, so that a late arrival is still measured
-STOP = 12e-6
+# a first record long enough for the usual 1.3 to 2.3 us start-up and a hold after it; a node that
+# has not held its target for HOLD by the end sends the run on to STOP, past the 10 us limit
+FIRST_STOP = 5e-6
+HOLD = 2e-6
+STOP = 10.5e-6
 KICK = (0.5e-6, 2e-9)
 KICK_VOLTS = 1e-3
 RAIL_TOLERANCE = 0.01
@@ -20,7 +23,7 @@ REFERENCE = "@n.xdut.xcrail.xrb.nsg13_lv_pmos[ids]"
 
 def run():
     result = bench.trimmed()
-    tester = Tester()
+    tester = Tester(start=bench.TRIM_NAME)
 
     # targets from the trimmed operating point at this temperature, never from the end of the ramp
     probes = [f"v({node})" for node in NODES] + [REFERENCE]
@@ -34,36 +37,58 @@ def run():
     if missing:
         raise measure.MeasureError(f"operating point lacks {', '.join(missing)}")
 
-    # supply ramp from 0 with a differential kick during it
+    # supply ramp from 0 with a differential kick during it, longer only when something is late
+    times = settle_times(tester, result, target, FIRST_STOP)
+    if any(time is None or time > FIRST_STOP - HOLD for time in times.values()):
+        times = settle_times(tester, result, target, STOP)
+
+    # a node still outside its band at the end has taken longer than the record, which is printed
+    for name, time in times.items():
+        if time is None:
+            print(f"{name}: not settled by the end of the record at {1e6 * STOP:g} us", file=sys.stderr)
+    figures = {name: STOP if time is None else time for name, time in times.items()}
+
+    bench.figure("reference_settle_us", 1e6 * figures["reference"], 3)
+    bench.figure("vc_settle_us", 1e6 * figures["vc"], 3)
+    bench.figure("vq_settle_us", 1e6 * figures["vq"], 3)
+    bench.figure("rail_settle_us", 1e6 * max(figures["reference"], figures["vc"], figures["vq"]), 3)
+    bench.figure("core_settle_us", 1e6 * figures["core"], 3)
+
+
+def settle_times(tester, result, target, stop):
+    """Settling time of the reference, each rail and the core from one ramp, or None for what has
+    not settled by the end of the record."""
     start, width = KICK
     half = KICK_VOLTS / 2
     kick = (f"pulse(0 {half} {start} 0.1n 0.1n {width} 1)", f"pulse(0 {-half} {start} 0.1n 0.1n {width} 1)")
     saved = " ".join([*(f"v({node})" for node in NODES), REFERENCE])
-    tester.run("startup", tester.circuit(result.fcode, result.qcode, inputs=kick, ramp=RAMP),
-               f"save {' '.join(NODES)} {REFERENCE}\ntran 1n {STOP} 0 0.5n uic\nlinearize\nwrdata startup.txt {saved}")
-    data = tester.table("startup.txt", 2 * (len(NODES) + 1))
+    name = f"startup_{round(stop * 1e7)}"
+    tester.run(name, tester.circuit(result.fcode, result.qcode, inputs=kick, ramp=RAMP),
+               f"save {' '.join(NODES)} {REFERENCE}\ntran 1n {stop} 0 0.5n uic\nlinearize\nwrdata {name}.txt {saved}")
+    data = tester.table(f"{name}.txt", 2 * (len(NODES) + 1))
     time = data[:, 0]
     wave = dict(zip([*NODES, REFERENCE], data[:, 1::2].T))
 
-    def settle(node, tolerance):
-        return measure.settle_time(time, wave[node], target[node], tolerance)
+    def settle(voltage, level, tolerance):
+        try:
+            return measure.settle_time(time, voltage, level, tolerance)
+        except measure.MeasureError:
+            if abs(voltage[-1] - level) > tolerance:
+                return None
+            raise
 
-    reference = settle(REFERENCE, RAIL_TOLERANCE * abs(target[REFERENCE]))
-    core_rail = settle("xdut.vc", RAIL_TOLERANCE * target["xdut.vc"])
-    q_rail = settle("xdut.vq", RAIL_TOLERANCE * target["xdut.vq"])
+    def rail(node):
+        return settle(wave[node], target[node], RAIL_TOLERANCE * abs(target[node]))
+
     difference = wave["xdut.outp"] - wave["xdut.outn"]
     common = (wave["xdut.outp"] + wave["xdut.outn"]) / 2
     core_target = (target["xdut.outp"] + target["xdut.outn"]) / 2
-    core = max(settle("xdut.vcn", RAIL_TOLERANCE * target["xdut.vcn"]),
-               settle("xdut.vcp", max(RAIL_TOLERANCE * target["xdut.vcp"], 1e-3)),
-               measure.settle_time(time, difference, 0.0, BALANCE),
-               measure.settle_time(time, common, core_target, RAIL_TOLERANCE * core_target))
-
-    bench.figure("reference_settle_us", 1e6 * reference, 3)
-    bench.figure("vc_settle_us", 1e6 * core_rail, 3)
-    bench.figure("vq_settle_us", 1e6 * q_rail, 3)
-    bench.figure("rail_settle_us", 1e6 * max(reference, core_rail, q_rail), 3)
-    bench.figure("core_settle_us", 1e6 * core, 3)
+    core = [rail("xdut.vcn"),
+            settle(wave["xdut.vcp"], target["xdut.vcp"], max(RAIL_TOLERANCE * target["xdut.vcp"], 1e-3)),
+            settle(difference, 0.0, BALANCE),
+            settle(common, core_target, RAIL_TOLERANCE * core_target)]
+    return {"reference": rail(REFERENCE), "vc": rail("xdut.vc"), "vq": rail("xdut.vq"),
+            "core": None if None in core else max(core)}
 
 
 bench.main(run)

@@ -15,7 +15,7 @@ WINDOW = 200e-9
 
 def run():
     result = bench.trimmed()
-    tester = Tester()
+    tester = Tester(start=bench.TRIM_NAME)
 
     # three tones at once, 0.2 mV peak differential each
     plus = [f"sin(0 {AMPLITUDE} {freq:.6g})" for freq in TONES]

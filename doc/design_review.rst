@@ -7,7 +7,8 @@ design or the reason for none, and the test or run that covers it. The
 identifiers R1 to R15 are those of the review of the plan. Cases C1 to C3 come
 from a second reading of the plan and were checked against the first-cut
 circuit. R16 to R27 come from the review of the first cut and of the revised
-plan that put INV1 to INV4 on a core rail. Figures quoted here come from the
+plan that put INV1 to INV4 on a core rail, and R28 to R37 from the review
+of the revision for dynamic range and of the CI time. Figures quoted here come from the
 sign-off benches on the whole macro, with the core extracted from its layout
 and the other blocks as schematics, unless a row says otherwise; the runs are
 named in the README and in the review sweep below.
@@ -292,6 +293,95 @@ Findings
      - Review sweep spread: 1.661 to 1.756 over the f0 codes on 76ae0d6
        (extracted core)
        (open at codes 24 and 32).
+   * - R28
+     - Dynamic range 29.54 dB at tt (noise 453 uV, -40 dBc IM3 at 13.6 mV rms
+       per tone). vc sits at 0.852 V, so INV3 to INV6 run near threshold,
+       and the cubic terms of the cross pair with its tails (+2.81 mA/V³)
+       and of the self-shorted pair (+0.27) add instead of cancelling.
+     - serious
+     - IM3 split by device role at the trimmed point first, gross
+       cancellation kept small, the total cubic term shaped toward zero with
+       large kicks still decaying, vc raised as far as ss allows.
+     - IM3 split by role, g3 of the network, overdrive table at tt and ss,
+       dr bench, row dr. Open (dynamic-range issue).
+   * - R29
+     - The dr bench extrapolates the -40 dBc level from 2 mV of input, where
+       IM3 is -27.6 dBc, the gain 0.5 dB compressed and the slope 2.6.
+     - minor
+     - Two input levels that bracket -40 dBc, interpolated in dB, both
+       printed.
+     - dr bench. Open (dynamic-range issue).
+   * - R30
+     - ``signoff/biquad.toml`` left its f0 row open, since its trim bench
+       listed all six blocks and five have no layout.
+     - minor
+     - The trim bench of the drawn core lists only ``biquad``. The tester
+       takes every block that signoff's netlist lacks from its schematic
+       under ``netlist/``.
+     - ``signoff run signoff/biquad.toml``, row f0: RESULT_R30
+   * - R31
+     - CI took 40.2 minutes on an idle 8-core machine (247 CPU minutes) and
+       67.5 minutes in the run of 79148ab, against an aim of 30. The dr
+       bench took about 15 minutes, each start-up run 6 to 8, each drift
+       run 4 to 6 and each trim 2.5 to 4, one of them in the confirming
+       step.
+     - minor
+     - The trim predicts each code from the local slope and confirms it
+       (7 to 11 sweeps against 21 to 30), operating points pass from the
+       trim to the bench's later runs, and the confirming step, drift,
+       start-up and two-tone records are cut to what their figures need.
+     - Wall time and CPU minutes by bench in the README: RESULT_R31
+   * - R32
+     - With the trimmed Q code, f0 code 0 has right-half-plane poles at tt
+       (1/Q -0.096) and ss (-0.468), and the Q-f0 coupling is 0.898 at ss
+       against 0.6.
+     - serious
+     - Coupling budget 0.6 kept, the revised core's u and losses chosen with
+       it, no right-half-plane pole from f0 code 0 to 63 at the trimmed Q
+       code at any corner.
+     - Review sweep at tt, ss and ff on the final sizing. Open
+       (dynamic-range issue).
+   * - R33
+     - Raising vc alone reaches its ceiling near 0.95 V at about 33 dB of
+       dynamic range; 50 mV per tone would need vc above the 1.08 V supply
+       at ss.
+     - serious
+     - IM3 split by role first, the total cubic term shaped toward zero, vc
+       raised only as far as ss allows.
+     - dr bench on each attempt, recorded in ``doc/failures.rst``. Open
+       (dynamic-range issue).
+   * - R34
+     - The INV1 replica's feed device xrf has 0.164 V across it at ss, and
+       64 mV at vc 1.016 V, where it loses about 25 % of its current and vc
+       follows vdd while the pass device still shows headroom.
+     - serious
+     - Every device hung from vdd keeps 50 mV beyond saturation at ss
+       1.08 V, 27 C, printed by the rail bench.
+     - Rail bench at ss, crossing runs. Open (dynamic-range issue).
+   * - R35
+     - At ss the high-Q end of the Q window (1/Q 0.0743) is only 0.026 past
+       the trimmed 0.100, so a 3 % loss of gm uses it.
+     - serious
+     - The high-Q end reaches 1/Q of at most 0.05 at ss, with steps of at
+       most 0.015 near the trimmed codes.
+     - Review sweep at ss, rows q and q_mismatch. Open (dynamic-range
+       issue).
+   * - R36
+     - One channel length for INV3 to INV6 fails either way: 0.5 um gave a
+       limit cycle before the tails, 1 um adds about 3 pF a side and a
+       coupling near 0.95.
+     - serious
+     - Rule dropped. The tails, the self-shorted pair's length and ratio and
+       the Q DAC's vq range shape the total cubic term.
+     - Step kicks at 0 C and ss -40 C, review sweep coupling. Open
+       (dynamic-range issue).
+   * - R37
+     - The output buffer had no linearity budget; at 50 mV rms per tone it
+       gives about -45 dBc, leaving the core -47 dBc.
+     - serious
+     - Buffer IM3 at most -52 dBc at 50 mV rms per tone, on the buffer alone.
+     - IM3 split (buffer share) and a two-tone run of the buffer alone. Open
+       (dynamic-range issue).
 
 Schematic and extraction
 ------------------------

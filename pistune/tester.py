@@ -8,6 +8,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "netlist" / "pistune.spice"
+BLOCKS = ["biquad", "core_rail", "freq_dac", "q_dac", "q_rail", "out_buffer"]
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 
 FCODE_BITS = 6
 QCODE_BITS = 5
@@ -17,6 +19,10 @@ LOAD_FARADS = 1e-12
 LOAD_OHMS = 2e3
 EDGE = 0.1e-9
 STEP_VOLTS = 1e-3
+# long enough for the late third of the record to show growth or decay at a Q of 30
+STEP_STOP = 80e-9
+STEP_DELAY = 5e-9
+STEP_RESOLUTION = 100e-12
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|unable to open input file|undefined parameter|"
@@ -29,6 +35,19 @@ class SimulationError(RuntimeError):
 
 def _bits(code, count, level):
     return [level * ((code >> bit) & 1) for bit in reversed(range(count))]
+
+
+def _codes(path):
+    fcode, qcode = path.stem.split("_")[1:]
+    return int(fcode), int(qcode)
+
+
+def missing_blocks(netlist):
+    """The schematics under netlist/ of the blocks that the given netlist does not define. A bench
+    of the drawn core alone gets only the core from signoff, and takes the rest of the macro from
+    its schematics."""
+    defined = {name.lower() for name in SUBCKT.findall(Path(netlist).read_text())}
+    return [ROOT / "netlist" / f"{block}.spice" for block in BLOCKS if block not in defined]
 
 
 def _environment(folder):
@@ -88,14 +107,19 @@ class Tester:
         self.environment = _environment(self.folder)
         self.runs = 0
 
-        # The operating point of the last sweep, given to the next run as nodesets. A cold
-        # operating point of the whole macro takes about 1600 iterations of gmin stepping, while
-        # one started from a nearby code takes about five. start names another tester beside this one
-        # (the trim's) whose last operating point seeds this one.
-        self.nodesets = self.folder / "nodesets.inc"
-        self.nodesets.unlink(missing_ok=True)
-        if start is not None and (self.folder.parent / start / self.nodesets.name).exists():
-            self.nodesets.write_text((self.folder.parent / start / self.nodesets.name).read_text())
+        # The operating points of earlier sweeps, by their codes, given to later runs as nodesets
+        # from the nearest codes. A cold operating point of the whole macro takes about 1600
+        # iterations of gmin stepping, while one started from the same codes takes about 16 and
+        # from a neighbouring code mostly about 20 (one Q code step at tt took gmin stepping again).
+        # start names another tester beside this one (the trim's) whose operating points seed this one.
+        self.operating_points = {}
+        for old in self.folder.glob("nodesets_*.inc"):
+            old.unlink()
+        if start is not None:
+            for path in sorted((self.folder.parent / start).glob("nodesets_*.inc")):
+                copy = self.folder / path.name
+                copy.write_text(path.read_text())
+                self.operating_points[_codes(path)] = copy
 
     # circuit
     def circuit(self, fcode, qcode, supply=None, inputs=None, ramp=None, split=False):
@@ -117,7 +141,9 @@ class Tester:
         lines = [f".include {self.header}"]
         if self.temp is not None:
             lines.append(f".temp {self.temp}")
-        lines += [f".include {self.netlist}", f".include {TOP}",
+        lines.append(f".include {self.netlist}")
+        lines += [f".include {path}" for path in missing_blocks(self.netlist)]
+        lines += [f".include {TOP}",
                   ".options method=gear reltol=1e-4",
                   f"vsupply vdd 0 {supply}",
                   f"vreference refsource 0 {self._level(VREF, ramp)}",
@@ -133,8 +159,9 @@ class Tester:
             lines += _split_top()
         else:
             lines.append(f"xdut vdd 0 vref inp inn voutp voutn {' '.join(pins)} pistune")
-        if not (ramp or split) and self.nodesets.exists():
-            lines.append(f".include {self.nodesets.name}")
+        nodesets = self.nearest_operating_point(fcode, qcode)
+        if nodesets is not None and not (ramp or split):
+            lines.append(f".include {nodesets.name}")
         lines += [f"cloadp voutp 0 {LOAD_FARADS}",
                   f"cloadn voutn 0 {LOAD_FARADS}",
                   f"rload voutp voutn {LOAD_OHMS}"]
@@ -164,7 +191,14 @@ class Tester:
             raise SimulationError(f"{deck}: {reason}")
         return output
 
-    def _keep_operating_point(self, path):
+    def nearest_operating_point(self, fcode, qcode):
+        """The nodeset file of the nearest codes measured so far, or None."""
+        if not self.operating_points:
+            return None
+        nearest = min(self.operating_points, key=lambda codes: abs(codes[0] - fcode) + abs(codes[1] - qcode))
+        return self.operating_points[nearest]
+
+    def _keep_operating_point(self, path, fcode, qcode):
         """Nodesets for every node inside the macro, from a printed operating point. Nodes of the
         bench are left out, since another bench may not have them."""
         lines = []
@@ -174,7 +208,9 @@ class Tester:
                 lines.append(f".nodeset v({words[0]})={words[2]}")
         if not lines:
             raise SimulationError(f"{path} holds no operating point of the macro")
-        self.nodesets.write_text("\n".join(lines) + "\n")
+        nodesets = self.folder / f"nodesets_{fcode}_{qcode}.inc"
+        nodesets.write_text("\n".join(lines) + "\n")
+        self.operating_points[(fcode, qcode)] = nodesets
 
     def table(self, path, columns):
         data = np.loadtxt(self.folder / path, ndmin=2)
@@ -194,17 +230,17 @@ class Tester:
         self.run("ac", self.circuit(fcode, qcode) + "\n.options keepopinfo",
                  f"{sweep}\nlet h = v(voutp) - v(voutn)\nwrdata ac.txt h\nsetplot op1\nprint all > op.txt")
         data = self.table("ac.txt", 3)
-        self._keep_operating_point("op.txt")
+        self._keep_operating_point("op.txt", fcode, qcode)
         h = data[:, 1] + 1j * data[:, 2]
         return np.interp(freqs, data[:, 0], h.real) + 1j * np.interp(freqs, data[:, 0], h.imag)
 
-    def step(self, fcode, qcode, stop=150e-9, delay=20e-9):
+    def step(self, fcode, qcode, stop=STEP_STOP, delay=STEP_DELAY):
         """Differential output after a 1 mV differential input step, from the settled state."""
         half = STEP_VOLTS / 2
         inputs = (f"pwl(0 0 {delay} 0 {delay + EDGE} {half}) dc 0",
                   f"pwl(0 0 {delay} 0 {delay + EDGE} {-half}) dc 0")
         self.run("step", self.circuit(fcode, qcode, inputs=inputs),
-                 f"save voutp voutn\ntran 50p {stop + delay} 0 50p\n"
+                 f"save voutp voutn\ntran {STEP_RESOLUTION} {stop + delay} 0 {STEP_RESOLUTION}\n"
                  f"linearize v(voutp) v(voutn)\nlet d = v(voutp) - v(voutn)\nwrdata step.txt d")
         data = self.table("step.txt", 2)
         after = data[:, 0] >= delay + 2 * EDGE

@@ -31,6 +31,16 @@ COARSE = np.geomspace(50e6, 1e9, round(30 * math.log10(1e9 / 50e6)) + 1)
 FINE_POINTS = 201
 Q_MIN = 2.0
 
+# one sweep of 0.25 % steps around a predicted f0, once a first measurement gives one
+NEAR_SPAN = 0.3
+NEAR_POINTS = 211
+
+# a code is kept without measuring its neighbour when its error is within this part of a step
+ACCEPT = 0.5
+
+# the first jump of the Q climb goes this part of the way, since the slope is not known yet
+FIRST_Q_JUMP = 0.5
+
 # late ringing must fall below this fraction of the early ringing
 DECAY_LIMIT = 0.5
 
@@ -52,6 +62,7 @@ class TrimResult:
     f0: float
     q: float
     passes: int
+    sweeps: int
 
 
 def ringing_ratio(time, voltage):
@@ -87,15 +98,21 @@ def _repeats(previous, current):
             and abs(1 / current.q - 1 / previous.q) <= REPEAT * INVERSE_Q_STEP)
 
 
-def _nearest(points, code):
-    others = [other for other in points if other != code]
-    return min(others, key=lambda other: abs(other - code)) if others else None
+def _kept(error, slope, start):
+    """Whether a code is near enough to the target to skip its neighbour. The code a pass started
+    from keeps its place unless the neighbour would be better by the hysteresis."""
+    share = (1 + HYSTERESIS) / 2 if start else ACCEPT
+    return abs(error) <= share * slope
 
 
 class _Session:
     def __init__(self, tester):
         self.tester = tester
         self.last = None
+        self.sweeps = 0
+        # local slopes, ln f0 and 1/Q per code, from the last two codes measured apart
+        self.f0_slope = F0_STEP
+        self.q_slope = None
 
     def fail(self, reason):
         if self.last is None:
@@ -104,60 +121,76 @@ class _Session:
         return TrimError(f"{reason}. Last figures f0 {resonance.f0 / 1e6:.2f} MHz, "
                          f"Q {resonance.q:.2f} at fcode {fcode}, qcode {qcode}")
 
-    def measure(self, fcode, qcode):
-        # coarse sweep for the peak, fine sweep for f0 and the band edges
+    def sweep(self, fcode, qcode, freqs):
+        self.sweeps += 1
+        return self.tester.response(fcode, qcode, freqs.copy())
+
+    def measure(self, fcode, qcode, guess=None):
+        """One sweep around a predicted f0; the coarse sweep for the peak and the fine sweep
+        around it when there is no prediction or the band is not inside the first sweep."""
         try:
-            center, _ = response.peak(COARSE, self.tester.response(fcode, qcode, COARSE.copy()))
+            if guess is not None:
+                near = np.geomspace(guess / (1 + NEAR_SPAN), guess * (1 + NEAR_SPAN), NEAR_POINTS)
+                try:
+                    resonance = response.measure(near, self.sweep(fcode, qcode, near))
+                    self.last = (fcode, qcode, resonance)
+                    return resonance
+                except MeasurementError:
+                    pass
+            center, _ = response.peak(COARSE, self.sweep(fcode, qcode, COARSE))
             fine = np.linspace(center * (1 - 1 / Q_MIN), center * (1 + 1 / Q_MIN), FINE_POINTS)
-            resonance = response.measure(fine, self.tester.response(fcode, qcode, fine.copy()))
+            resonance = response.measure(fine, self.sweep(fcode, qcode, fine))
         except MeasurementError as error:
             raise self.fail(f"measurement at fcode {fcode}, qcode {qcode} failed: {error}") from error
         self.last = (fcode, qcode, resonance)
         return resonance
 
     def search_f0(self, fcode, qcode, current):
+        # predict the code from the local slope of ln f0, measure it, and repeat until a code is
+        # within half a step or two adjacent codes bracket the target
         points = {fcode: current}
         low, high = -1, FCODES
         code = fcode
         while True:
-            if points[code].f0 < TARGET_F0:
+            error = math.log(TARGET_F0 / points[code].f0)
+            if error > 0:
                 low = max(low, code)
             else:
                 high = min(high, code)
-            if high - low <= 1:
+            if high - low <= 1 or _kept(error, self.f0_slope, code == fcode):
                 break
 
-            # secant on ln f0, bisection when the slope is implausible
-            other = _nearest(points, code)
-            slope = F0_STEP
-            if other is not None:
-                slope = math.log(points[code].f0 / points[other].f0) / (code - other)
+            guess = min(max(code + round(error / self.f0_slope), low + 1), high - 1)
+            if guess in points or guess == code:
+                guess = (low + high) // 2
+            if guess in points or not 0 <= guess < FCODES:
+                break
+            predicted = points[code].f0 * math.exp(self.f0_slope * (guess - code))
+            points[guess] = self.measure(guess, qcode, predicted)
+            slope = math.log(points[guess].f0 / points[code].f0) / (guess - code)
             if F0_STEP / 4 <= slope <= 4 * F0_STEP:
-                guess = code + round(math.log(TARGET_F0 / points[code].f0) / slope)
-                code = min(max(guess, low + 1), high - 1)
-            else:
-                code = (low + high) // 2
-            points[code] = self.measure(code, qcode)
+                self.f0_slope = slope
+            code = guess
 
-        step = F0_STEP
-        if low in points and high in points:
-            step = abs(math.log(points[high].f0 / points[low].f0))
         errors = {code: abs(math.log(point.f0 / TARGET_F0)) for code, point in points.items()}
-        chosen = _pick(fcode, errors, step)
+        chosen = _pick(fcode, errors, self.f0_slope)
         return chosen, points[chosen]
 
     def search_q(self, fcode, qcode, current):
-        # Codes above the target can be unstable, so the search climbs from a code
-        # below the target and never walks down through codes above it.
+        # Codes above the target can be unstable, so the search climbs from a code below the
+        # target and never walks down through codes above it.
         target = 1 / TARGET_Q
+        slope = self.q_slope or INVERSE_Q_STEP
         points = {qcode: current}
         low = qcode
         if 1 / current.q < target:
+            if current.q > 0 and _kept(1 / current.q - target, slope, True):
+                return qcode, current
             low = None
             starts = [qcode - 1, 0] if current.q > 0 else [0]
             for code in starts:
                 if 0 <= code < qcode and code not in points:
-                    points[code] = self.measure(fcode, code)
+                    points[code] = self.measure(fcode, code, current.f0)
                     if 1 / points[code].q >= target:
                         low = code
                         break
@@ -166,24 +199,25 @@ class _Session:
             above = [code for code in points if code > low and 1 / points[code].q < target]
             high = min(above, default=QCODES)
             while high - low > 1:
-                step = 1
-                other = _nearest(points, low)
-                if other is not None:
-                    slope = (1 / points[other].q - 1 / points[low].q) / (low - other)
-                    if slope > 0:
-                        step = max(1, int((1 / points[low].q - target) / slope))
+                error = 1 / points[low].q - target
+                if _kept(error, self.q_slope or INVERSE_Q_STEP, low == qcode):
+                    break
+                if self.q_slope is None:
+                    step = max(1, int(FIRST_Q_JUMP * error / INVERSE_Q_STEP))
+                else:
+                    step = max(1, int(error / self.q_slope))
                 code = min(low + step, high - 1)
-                points[code] = self.measure(fcode, code)
+                points[code] = self.measure(fcode, code, points[low].f0)
+                slope = (1 / points[low].q - 1 / points[code].q) / (code - low)
+                if slope > 0:
+                    self.q_slope = slope
                 if 1 / points[code].q >= target:
                     low = code
                 else:
                     high = code
 
-        step = INVERSE_Q_STEP
-        if low is not None and low + 1 in points:
-            step = abs(1 / points[low].q - 1 / points[low + 1].q)
         errors = {code: abs(1 / point.q - target) for code, point in points.items()}
-        chosen = _pick(qcode, errors, step)
+        chosen = _pick(qcode, errors, self.q_slope or INVERSE_Q_STEP)
         return chosen, points[chosen]
 
 
@@ -206,7 +240,7 @@ def trim(tester: Tester, fcode: int = START_FCODE, qcode: int = START_QCODE,
     # passes, each from a fresh measurement at the present codes
     current = None
     for number in range(1, MAX_PASSES + 1):
-        previous, current = current, session.measure(fcode, qcode)
+        previous, current = current, session.measure(fcode, qcode, current.f0 if current else None)
         if previous is not None and not _repeats(previous, current):
             raise session.fail(f"figures at fcode {fcode}, qcode {qcode} do not repeat "
                                f"(f0 {previous.f0 / 1e6:.2f} MHz, Q {previous.q:.2f} before)")
@@ -216,7 +250,8 @@ def trim(tester: Tester, fcode: int = START_FCODE, qcode: int = START_QCODE,
         changed = (new_fcode, new_qcode) != (fcode, qcode)
         fcode, qcode = new_fcode, new_qcode
         session.last = (fcode, qcode, current)
-        report(f"pass {number}: fcode {fcode} qcode {qcode} f0 {current.f0 / 1e6:.2f} MHz Q {current.q:.2f}")
+        report(f"pass {number}: fcode {fcode} qcode {qcode} f0 {current.f0 / 1e6:.2f} MHz Q {current.q:.2f} "
+               f"after {session.sweeps} sweeps")
         if not changed:
             break
     else:
@@ -236,7 +271,7 @@ def trim(tester: Tester, fcode: int = START_FCODE, qcode: int = START_QCODE,
     if ratio >= DECAY_LIMIT:
         raise session.fail(f"step ringing does not decay (late over early envelope {ratio:.2f})")
 
-    return TrimResult(fcode, qcode, current.f0, current.q, number)
+    return TrimResult(fcode, qcode, current.f0, current.q, number, session.sweeps)
 
 
 def main(argv: list[str] | None, tester_factory: Callable[[], Tester]) -> int:
@@ -266,6 +301,7 @@ def main(argv: list[str] | None, tester_factory: Callable[[], Tester]) -> int:
     print(f"f0_code = {result.fcode}")
     print(f"q_code = {result.qcode}")
     print(f"passes = {result.passes}")
+    print(f"sweeps = {result.sweeps}")
     return 0
 
 

@@ -31,6 +31,17 @@ def test_nominal():
     assert max(qcode for _, qcode in tester.calls) <= result.qcode + 1
 
 
+# tester time: a search that measured both neighbours of every code it chose took 26 to 30
+# sweeps on these dies
+@pytest.mark.parametrize("name", ["nominal", "far_below", "far_above", "coupled"])
+def test_sweep_count_is_bounded(name):
+    tester = fake_tester.load(name)
+    result, lines = run(tester)
+    assert_trimmed(result, tester)
+    assert result.sweeps == len(tester.calls) <= 10
+    assert lines[-1].endswith(f"after {result.sweeps} sweeps")
+
+
 @pytest.mark.parametrize("name", ["far_below", "far_above"])
 def test_peak_outside_fine_window(name):
     tester = fake_tester.load(name)
@@ -105,7 +116,7 @@ def test_main_prints_figures(capsys):
     assert trim.main([], lambda: fake_tester.load("nominal")) == 0
     captured = capsys.readouterr()
     figures = dict(line.split(" = ") for line in captured.out.splitlines())
-    assert list(figures) == ["f0_mhz", "q", "f0_code", "q_code", "passes"]
+    assert list(figures) == ["f0_mhz", "q", "f0_code", "q_code", "passes", "sweeps"]
     assert 197 <= float(figures["f0_mhz"]) <= 203
     assert 8 <= float(figures["q"]) <= 12
     assert captured.err.startswith("pass 1:")
