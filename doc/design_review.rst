@@ -303,14 +303,14 @@ Findings
        cancellation kept small, the total cubic term shaped toward zero with
        large kicks still decaying, vc raised as far as ss allows.
      - IM3 split by role, g3 of the network, overdrive table at tt and ss,
-       dr bench, row dr. Open (dynamic-range issue).
+       dr bench, row dr. Open (revision for dynamic range).
    * - R29
      - The dr bench extrapolates the -40 dBc level from 2 mV of input, where
        IM3 is -27.6 dBc, the gain 0.5 dB compressed and the slope 2.6.
      - minor
      - Two input levels that bracket -40 dBc, interpolated in dB, both
        printed.
-     - dr bench. Open (dynamic-range issue).
+     - dr bench. Open (revision for dynamic range).
    * - R30
      - ``signoff/biquad.toml`` left its f0 row open, since its trim bench
        listed all six blocks and five have no layout.
@@ -340,7 +340,7 @@ Findings
        it, no right-half-plane pole from f0 code 0 to 63 at the trimmed Q
        code at any corner.
      - Review sweep at tt, ss and ff on the final sizing. Open
-       (dynamic-range issue).
+       (revision for dynamic range).
    * - R33
      - Raising vc alone reaches its ceiling near 0.95 V at about 33 dB of
        dynamic range; 50 mV per tone would need vc above the 1.08 V supply
@@ -349,7 +349,7 @@ Findings
      - IM3 split by role first, the total cubic term shaped toward zero, vc
        raised only as far as ss allows.
      - dr bench on each attempt, recorded in ``doc/failures.rst``. Open
-       (dynamic-range issue).
+       (revision for dynamic range).
    * - R34
      - The INV1 replica's feed device xrf has 0.164 V across it at ss, and
        64 mV at vc 1.016 V, where it loses about 25 % of its current and vc
@@ -357,15 +357,15 @@ Findings
      - serious
      - Every device hung from vdd keeps 50 mV beyond saturation at ss
        1.08 V, 27 C, printed by the rail bench.
-     - Rail bench at ss, crossing runs. Open (dynamic-range issue).
+     - Rail bench at ss, crossing runs. Open (revision for dynamic range).
    * - R35
      - At ss the high-Q end of the Q window (1/Q 0.0743) is only 0.026 past
        the trimmed 0.100, so a 3 % loss of gm uses it.
      - serious
      - The high-Q end reaches 1/Q of at most 0.05 at ss, with steps of at
        most 0.015 near the trimmed codes.
-     - Review sweep at ss, rows q and q_mismatch. Open (dynamic-range
-       issue).
+     - Review sweep at ss, rows q and q_mismatch. Open (revision for dynamic
+       range).
    * - R36
      - One channel length for INV3 to INV6 fails either way: 0.5 um gave a
        limit cycle before the tails, 1 um adds about 3 pF a side and a
@@ -374,14 +374,14 @@ Findings
      - Rule dropped. The tails, the self-shorted pair's length and ratio and
        the Q DAC's vq range shape the total cubic term.
      - Step kicks at 0 C and ss -40 C, review sweep coupling. Open
-       (dynamic-range issue).
+       (revision for dynamic range).
    * - R37
      - The output buffer had no linearity budget; at 50 mV rms per tone it
        gives about -45 dBc, leaving the core -47 dBc.
      - serious
      - Buffer IM3 at most -52 dBc at 50 mV rms per tone, on the buffer alone.
      - IM3 split (buffer share) and a two-tone run of the buffer alone. Open
-       (dynamic-range issue).
+       (revision for dynamic range).
 
 Schematic and extraction
 ------------------------

@@ -128,6 +128,51 @@ Model bench at its time-out
    every corner, with f0_step and f0_monotonic met. The whole CI run fell
    from 98 to 68 minutes.
 
+Trim of 21 to 30 sweeps
+   A trim made 21 to 30 tester sweeps, a coarse and a fine one for most
+   codes it tried, each a fresh ngspice run of about 3.3 s at tt, most of
+   it spent reading the netlist. Its confirming step started from the
+   operating point of another Q code and fell into gmin stepping. In CI of
+   2b20e2d each trim took 2.4 to 3.9 minutes, and about 40 bench runs
+   make one. Fix: each pass predicts the next code from the measured f0
+   and the local slope of ln f0 against code, measures it with one sweep
+   of +-30 % around the predicted f0, and keeps it when it lies within
+   half a step; the Q search climbs from below by secant. Operating points
+   are kept by code and the nearest seeds each run, and every bench starts
+   from its trim's. The trim now makes 7 sweeps at tt and 11 at ss and ff
+   and takes 44, 67 and 59 s, with the same codes as before (signoff sim
+   of the work tree after 2b20e2d, schematic blocks around the extracted
+   core).
+
+Records longer than their figures
+   The start-up runs went to 12 us for settling times near 2 us, the drift
+   step ran 400 ns at 50 ps, and the two-tone runs of the dr bench held a
+   1 us window, so the dr bench took about 15 minutes and each start-up
+   run 6 to 8. Fix: the start-up record ends at 5 us when every node has
+   held its band for 2 us, six time constants of the slowest loop (0.5 MHz
+   of unity gain in the rail bench at tt), and otherwise runs again to
+   10.5 us, where a node still outside its band prints the record's end and
+   fails. The drift step runs 200 ns at 100 ps, where a Q of 30 still falls
+   about 23 dB between its windows, and the two-tone window is one period
+   of the 2 MHz spacing. At tt the dr bench gives the same figures as
+   before (29.54 dB, 13.59 mV per tone) in 6.7 minutes, and the start-up
+   runs take under 3 minutes with their trims.
+
+make trim on a fresh clone
+   ``make trim`` failed at once on a fresh clone, since it did not build
+   the layout that the configuration names, then asked for the 8 mismatch
+   samples as well and showed nothing while it ran. Fix: the target builds
+   the layout, makes one trim at the corner asked for (``--samples 0``),
+   prints each pass line from the run's log as it is written, and checks
+   FCODE and QCODE before it starts.
+
+Drawn core judged on the schematic
+   ``signoff/biquad.toml`` counted its f0 row as met on the schematic,
+   since the trim bench listed all six blocks and five have no layout.
+   Fix: the bench lists only ``biquad``, and the tester includes the
+   schematic under ``netlist/`` of every block that signoff's netlist does
+   not define.
+
 Revision on the core rail
 -------------------------
 

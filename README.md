@@ -50,7 +50,11 @@ The trim at typical on the extracted core is the main job:
 
     make trim
 
-It prints one line per pass and then the trimmed figures (`f0_mhz`, `q`, `f0_code`, `q_code`, `passes`). The layout, the tests (pytest) and `signoff run` on each configuration in `signoff/`:
+It builds the layout, makes one trim at `CORNER` (tt by default, or ss or ff), prints each pass as it ends and then the trimmed figures (`f0_mhz`, `q`, `f0_code`, `q_code`, `passes` and `sweeps`, the tester sweeps it made). `FCODE` and `QCODE` set the codes that the search starts from:
+
+    make trim CORNER=ss FCODE=40
+
+At tt a trim takes 7 sweeps, 2 passes and about 45 s. The layout, the tests (pytest) and `signoff run` on each configuration in `signoff/`:
 
     make layout test signoff
 
