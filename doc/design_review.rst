@@ -318,7 +318,8 @@ Findings
      - The trim bench of the drawn core lists only ``biquad``. The tester
        takes every block that signoff's netlist lacks from its schematic
        under ``netlist/``.
-     - ``signoff run signoff/biquad.toml``, row f0: RESULT_R30
+     - ``signoff run signoff/biquad.toml``, row f0: met on the extracted core
+       at tt, ss and ff, SIGNOFF PASS (CI of 9a8e053).
    * - R31
      - CI took 40.2 minutes on an idle 8-core machine (247 CPU minutes) and
        67.5 minutes in the run of 79148ab, against an aim of 30. The dr
@@ -330,7 +331,9 @@ Findings
        (7 to 11 sweeps against 21 to 30), operating points pass from the
        trim to the bench's later runs, and the confirming step, drift,
        start-up and two-tone records are cut to what their figures need.
-     - Wall time and CPU minutes by bench in the README: RESULT_R31
+     - Wall time and CPU minutes by bench in the README: 20.5 minutes and
+       118 CPU minutes against 37.8 and 229 on 2b20e2d (clean clones, idle
+       8-core machine), every row as before.
    * - R32
      - With the trimmed Q code, f0 code 0 has right-half-plane poles at tt
        (1/Q -0.096) and ss (-0.468), and the Q-f0 coupling is 0.898 at ss

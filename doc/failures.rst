@@ -156,7 +156,9 @@ Records longer than their figures
    about 23 dB between its windows, and the two-tone window is one period
    of the 2 MHz spacing. At tt the dr bench gives the same figures as
    before (29.54 dB, 13.59 mV per tone) in 6.7 minutes, and the start-up
-   runs take under 3 minutes with their trims.
+   runs take under 3 minutes with their trims. The whole ``.ci/run`` on a
+   clean clone fell from 37.8 minutes (2b20e2d) to 20.5 (9a8e053), and its
+   benches from 229 to 118 CPU minutes, every row met as before.
 
 make trim on a fresh clone
    ``make trim`` failed at once on a fresh clone, since it did not build

@@ -21,16 +21,16 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `.ci/run` on a clean clone of commit c8d22c0 with HOME empty (8 cores, 68 minutes in all, 54 of them the specification rows of `signoff/pistune.toml`), with the core extracted from its layout and the other blocks as schematics. Every row was met but dr, missed, and model f0, whose Verilog-A model is not built yet; both are listed in `signoff/pending`, and both configurations end SIGNOFF OPEN. The whole CI run is still far above the 15 minutes planned for it, since each of about 40 bench runs makes its own trim and the start-up and drift benches run long transients.
+From `.ci/run` on a clean clone of commit 9a8e053 with HOME empty (8 cores, 20.5 minutes in all), with the core extracted from its layout and the other blocks as schematics. Every row was met but dr, missed, and model f0, whose Verilog-A model is not built yet; both are listed in `signoff/pending`, so `signoff/pistune.toml` ends SIGNOFF OPEN. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
 | f0 after trim, tt / ss / ff at 27 C | 197 to 203 MHz | 198.69 / 200.68 / 199.37 MHz at codes 23 / 51 / 6 | met |
 | f0 with mismatch, 8 dies | 197 to 203 MHz | 198.71 to 200.58 MHz | met |
 | Q after trim, tt / ss / ff | 8 to 12 | 10.43 / 9.94 / 9.48 at Q codes 17 / 27 / 11 | met |
-| Q with mismatch, 8 dies | 8 to 12 | 9.61 to 10.23 | met |
+| Q with mismatch, 8 dies | 8 to 12 | 9.61 to 10.22 | met |
 | Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 11.65 / 9.02, ss 10.41 / 9.72, ff 11.04 / 7.58 | met |
-| ringing fall at 0 and 70 C | at least 20 dB | 72.4 to 80.0 dB | met |
+| ringing fall at 0 and 70 C, 20 to 70 ns against 150 to 200 ns | at least 20 dB | 53.5 to 57.5 dB | met |
 | Q at -40 and 85 C (stretch) | 5 to 30 | 7.00 to 14.92 | met |
 | selectivity, tt / ss / ff and 4 dies | at least 20 dB | 24.06 / 23.35 / 23.54, dies 23.45 to 24.05 dB | met |
 | power at tt | at most 7.5 mW | 4.189 mW | met |
@@ -43,6 +43,27 @@ From `.ci/run` on a clean clone of commit c8d22c0 with HOME empty (8 cores, 68 m
 | f0 drift 0 to 70 C (stretch) | at most 12 % | -1.78 to 0.84 % | met |
 
 The start-up at ss is at 1.08 V and -40 C with the 27 C codes, where the core used to lock into a limit cycle; the cross pair's tails fixed it (doc/failures.rst). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 126 um core and catches the planted layout fault; its f0 row is met on the extracted core but counts as schematic until the other blocks are drawn.
+
+### CI time
+
+Wall time of the whole `.ci/run` on a clean clone with HOME empty, on an otherwise idle 8-core machine, and the CPU minutes of each bench, from the span of each run folder (first to last file) summed over its runs. Before: commit 2b20e2d. After: commit 9a8e053, with the same rows, corners, samples and faults. Every trim now predicts its codes from the local slope and makes 7 to 11 tester sweeps in place of 21 to 30, each bench starts from its trim's operating points, and the start-up, drift, confirming-step and two-tone records are cut to what their figures need (`doc/failures.rst`, Benches).
+
+| Bench | Runs | CPU min before | CPU min after | Longest run before / after |
+|---|---|---|---|---|
+| trim (pistune) | 11 | 24.7 | 11.2 | 3.2 / 1.4 min |
+| trim (biquad) | 3 | 6.8 | 3.1 | 2.8 / 1.2 min |
+| tones | 7 | 24.6 | 13.8 | 4.2 / 2.3 min |
+| drift | 12 | 47.2 | 17.9 | 4.6 / 1.7 min |
+| model | 3 | 16.8 | 12.8 | 6.6 / 4.7 min |
+| dr | 1 | 13.2 | 7.1 | 13.2 / 7.1 min |
+| power | 1 | 2.4 | 1.5 | 2.4 / 1.5 min |
+| rail | 3 | 10.6 | 11.3 | 4.6 / 4.9 min |
+| startup | 9 | 72.1 | 29.6 | 9.5 / 4.0 min |
+| fault core_rail_miller_small (rail) | 3 | 10.4 | 9.9 | 4.5 / 4.4 min |
+| all | 53 | 228.8 | 118.2 | |
+| whole `.ci/run`, wall time | | 37.8 min | 20.5 min | |
+
+The rail bench is unchanged: each of its 30 AC analyses solves the operating point of the whole macro again by gmin stepping.
 
 ## Use
 
