@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout layout-png trim test signoff sim review crossings clean
+.PHONY: all layout layout-png trim test signoff sim review crossings records plots clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -59,6 +59,22 @@ crossings: layout
 	@status=0; for corner in $(CROSSINGS); do for bench in rail startup; do \
 		signoff sim runs/crossings.toml $$bench --corner $$corner || status=1; \
 	done; done; exit $$status
+
+# long records outside CI: the code map and the trim yield on the model fitted at each corner,
+# and Q against vdd on the transistors at tt
+RECORDS := build/records
+records: layout
+	signoff sim signoff/pistune.toml model trim --corner tt,ss,ff --out $(RECORDS)/signoff -j $(JOBS)
+	$(PYTHON) runs/code_map.py $(RECORDS)/signoff doc/records
+	$(PYTHON) runs/trim_yield.py $(RECORDS)/signoff doc/records
+	signoff sim signoff/pistune.toml q_vdd --corner tt --out $(RECORDS)/q_vdd
+
+# the datasheet's plots from a sign-off run, e.g. make plots RUN="CI of abc1234"
+PLOTS_FROM ?= build/signoff/pistune
+RUN ?= $(PLOTS_FROM)
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) runs/plots.py $(PLOTS_FROM) doc/plots "$(RUN)"
 
 clean:
 	rm -rf build

@@ -1,28 +1,125 @@
+import json
+import math
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pistune import bench
-from pistune.tester import FCODE_BITS, Tester
+from pistune import bench, model, response, trim
+from pistune.model_tester import compile_model, model_responses
+from pistune.tester import FCODE_BITS, QCODE_BITS, Tester
+
+# transistor f0 codes to an ngspice run, over the range of every corner's codes, 0.25 % apart
+BATCH = 8
+F0_RANGE = (60e6, 600e6)
+SPACING = 0.0025
+# one log sweep for every code of the model at once, 0.02 % apart
+MODEL_SWEEP = (40e6, 1e9, 12000)
+
+
+def batch_sweep(tester, codes, low, high):
+    """f0 and signed 1/Q at each pair of codes from one ngspice run over one log sweep from low to
+    high; a code whose band falls outside it is measured again on its own around its peak."""
+    points = round(math.log(high / low) / math.log(1 + SPACING)) + 1
+    freqs = np.geomspace(low, high, points)
+    figures = []
+    for (fcode, qcode), h in zip(codes, tester.responses(codes, freqs)):
+        try:
+            resonance = response.measure(freqs, h)
+        except response.MeasurementError:
+            resonance = trim.characterize(tester, fcode, qcode, freqs[np.argmax(np.abs(h))])
+        figures.append((resonance.f0, 1 / resonance.q, resonance.gain))
+    return figures
+
+
+def f0_codes(result):
+    """f0 and signed 1/Q at every f0 code with the trimmed Q code, BATCH codes to an ngspice run,
+    each over the whole range that f0 can take, so that no code's f0 need be predicted."""
+    tester = Tester(start=bench.TRIM_NAME, name="f0_codes")
+    sweep = []
+    for start in range(0, 2 ** FCODE_BITS, BATCH):
+        sweep += batch_sweep(tester, [(code, result.qcode) for code in range(start, start + BATCH)], *F0_RANGE)
+    return sweep
+
+
+def q_codes(result, codes, name):
+    """f0 and signed 1/Q at the given Q codes with the trimmed f0 code, one run a code, each from
+    its neighbour's operating point: the Q rail moves the operating point so far between codes
+    that a batch run from one code's nodesets takes longer."""
+    tester = Tester(start=bench.TRIM_NAME, name=name)
+    sweep = []
+    for code in codes:
+        resonance = trim.characterize(tester, result.fcode, code, sweep[-1][0] if sweep else result.f0)
+        sweep.append((resonance.f0, 1 / resonance.q, resonance.gain))
+    return sweep
+
+
+def transistor_sweeps(result):
+    """The f0 codes and the two halves of the Q codes at once, in three testers of their own,
+    so that the slow Q codes at ss do not set the bench's time alone."""
+    half = 2 ** QCODE_BITS // 2
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        f0_sweep = pool.submit(f0_codes, result)
+        low = pool.submit(q_codes, result, range(half - 1, -1, -1), "q_codes_low")
+        high = pool.submit(q_codes, result, range(half, 2 ** QCODE_BITS), "q_codes_high")
+        q_sweep = low.result()[::-1] + high.result()
+        return np.array(f0_sweep.result()), np.array(q_sweep)
+
+
+def model_f0(folder, coefficients, qcode):
+    """Peak frequency of the compiled model at every f0 code and the trimmed Q code."""
+    osdi = compile_model(folder)
+    codes = [(code, qcode) for code in range(2 ** FCODE_BITS)]
+    freqs, responses = model_responses(folder, osdi, coefficients, codes, MODEL_SWEEP,
+                                       vdd=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    return np.array([response.peak(freqs, h)[0] for h in responses])
 
 
 def run():
-    result = bench.trimmed()
-    tester = Tester(start=bench.TRIM_NAME)
+    # a die that misses the trim window is still swept at the trim's last codes, since the f0
+    # steps need a Q code to hold and not a trimmed die
+    try:
+        result = bench.trimmed()
+    except trim.TrimError as error:
+        if error.last is None:
+            raise
+        fcode, qcode, resonance = error.last
+        print(f"trim failed, so the sweeps hold its last codes: {error}", file=sys.stderr)
+        result = trim.TrimResult(fcode, qcode, resonance.f0, resonance.q, 0, 0)
 
-    # every f0 code at the trimmed q code, at this run's temperature, in order, so that each
-    # code starts from the last one's operating point and is looked for one step above its peak
-    f0 = []
-    for code in range(2 ** FCODE_BITS):
-        guess = f0[-1] * (f0[-1] / f0[-2] if len(f0) > 1 else 1) if f0 else None
-        f0.append(bench.peak_frequency(tester, code, result.qcode, guess))
-    steps = [100 * (high / low - 1) for low, high in zip(f0, f0[1:])]
+    # the transistors at this run's corner and temperature
+    f0_sweep, q_sweep = transistor_sweeps(result)
+    steps = 100 * (f0_sweep[1:, 0] / f0_sweep[:-1, 0] - 1)
+    gain = q_sweep[result.qcode, 2]
+
+    # fit, then the model over the same f0 sweep
+    fcodes = np.arange(2 ** FCODE_BITS)
+    coefficients = model.fit((fcodes, f0_sweep[:, 0], f0_sweep[:, 1]),
+                             (np.arange(2 ** QCODE_BITS), q_sweep[:, 1]),
+                             result.fcode, result.qcode, gain)
+    print("model " + " ".join(f"{name}={value:.6g}" for name, value in coefficients.parameters().items()),
+          file=sys.stderr)
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    simulated = model_f0(folder, coefficients, result.qcode)
+    (folder / "coefficients.json").write_text(json.dumps(
+        {"fcode": result.fcode, "qcode": result.qcode, **coefficients.parameters()}, indent=1) + "\n")
+    np.savetxt(folder / "sweeps.txt", np.column_stack([fcodes, f0_sweep[:, :2], simulated]),
+               header="fcode f0_hz inverse_q model_f0_hz", fmt="%.9g")
+    np.savetxt(folder / "q_sweep.txt", np.column_stack([np.arange(2 ** QCODE_BITS), q_sweep[:, :2]]),
+               header="qcode f0_hz inverse_q", fmt="%.9g")
+    inverse_q = coefficients.inverse_q_at(result.fcode, np.arange(2 ** QCODE_BITS))
 
     bench.figure("f0_step_max_pct", max(steps), 3)
     bench.figure("f0_step_min_pct", min(steps), 3)
-    bench.figure("f0_low_mhz", f0[0] / 1e6, 2)
-    bench.figure("f0_high_mhz", f0[-1] / 1e6, 2)
+    bench.figure("f0_low_mhz", f0_sweep[0, 0] / 1e6, 2)
+    bench.figure("f0_high_mhz", f0_sweep[-1, 0] / 1e6, 2)
+    bench.figure("f0_error_pct", model.largest_error_pct(f0_sweep[:, 0], simulated), 3)
+    bench.figure("inverse_q_error", float(np.max(np.abs(inverse_q - q_sweep[:, 1]))), 4)
 
 
 bench.main(run)

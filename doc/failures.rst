@@ -160,6 +160,36 @@ Records longer than their figures
    clean clone fell from 37.8 minutes (2b20e2d) to 20.5 (9a8e053), and its
    benches from 229 to 118 CPU minutes, every row met as before.
 
+Q codes batched from one operating point
+   The model bench first swept 96 codes at one fresh ngspice run each, 7.9
+   minutes at tt, most of it reading the netlist. Runs of eight f0 codes
+   each, the code pins altered between analyses, took it to 5.0 minutes
+   with the same step figures, but a run of eight Q codes took 52 s against
+   about 26 s for eight single runs: each operating point starts from the
+   nodesets of one code, and the Q rail moves the whole operating point
+   from one Q code to the next. At ss, -40 C, even a single run from the
+   neighbouring Q code mostly fell into gmin stepping, about 9 s a code.
+   Fix: f0 codes in runs of eight, each swept over 60 to 600 MHz so that no
+   f0 need be predicted, and Q codes one a run from the neighbour's
+   operating point, the f0 codes and the two halves of the Q codes in three
+   testers at once. The bench takes 4.7 minutes at tt.
+
+Planted fault without a figure
+   With the f0 code bits reversed, the trim missed its window at every
+   corner, so the model bench gave no value and signoff did not count the
+   fault as caught (no item went from pass to fail). Fix: the bench sweeps
+   at the trim's last codes when the trim fails. Under the fault at ss it
+   then prints steps of 53.4 and -54.4 % and a model error of 49.8 %, and
+   misses f0_step, f0_monotonic and model_f0 (signoff sim of a patched copy
+   of the work tree after 644990c).
+
+Model sweep without a clear peak at ss
+   The model's AC sweep of all f0 codes at once ran from 80 to 500 MHz,
+   and at ss f0 code 0 with the trimmed Q code, where the fit gives f0 near
+   103 MHz and 1/Q near -0.59 (right-half-plane poles with a Q of 1.7), the
+   response at 80 MHz lay less than 3 dB under the peak, so the bench
+   stopped with no clear peak. Fix: 40 MHz to 1 GHz.
+
 make trim on a fresh clone
    ``make trim`` failed at once on a fresh clone, since it did not build
    the layout that the configuration names, then asked for the 8 mismatch

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pistune import response, trim
+from pistune import model, response, trim
 from pistune.measure import MeasureError
 from pistune.response import MeasurementError
 from pistune.tester import SimulationError, Tester
@@ -82,6 +82,6 @@ def core_roles(netlist):
 def main(body):
     try:
         body()
-    except (trim.TrimError, SimulationError, MeasureError, MeasurementError) as error:
+    except (trim.TrimError, SimulationError, MeasureError, MeasurementError, model.FitError) as error:
         print(f"{sys.argv[0]}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -42,6 +42,25 @@ def _codes(path):
     return int(fcode), int(qcode)
 
 
+def _code_pins():
+    return ([f"fcode{bit}" for bit in reversed(range(FCODE_BITS))]
+            + [f"qcode{bit}" for bit in reversed(range(QCODE_BITS))])
+
+
+def _sweep(freqs):
+    """The AC analysis over a log or linear frequency grid."""
+    ratios = freqs[1:] / freqs[:-1]
+    if np.allclose(ratios, ratios[0], rtol=1e-6):
+        per_decade = round((len(freqs) - 1) / math.log10(freqs[-1] / freqs[0]))
+        return f"ac dec {per_decade} {freqs[0]:.6g} {freqs[-1] * 1.0001:.6g}"
+    return f"ac lin {len(freqs)} {freqs[0]:.9g} {freqs[-1]:.9g}"
+
+
+def _resampled(data, freqs):
+    h = data[:, 1] + 1j * data[:, 2]
+    return np.interp(freqs, data[:, 0], h.real) + 1j * np.interp(freqs, data[:, 0], h.imag)
+
+
 def missing_blocks(netlist):
     """The schematics under netlist/ of the blocks that the given netlist does not define. A bench
     of the drawn core alone gets only the core from signoff, and takes the rest of the macro from
@@ -134,17 +153,11 @@ class Tester:
             supply = f"pwl(0 0 {ramp} {self.vdd}) dc {self.vdd}"
         plus, minus = inputs or ("dc 0 ac 0.5", "dc 0 ac 0.5 180")
         level = self.vdd
-        pins = [f"fcode{bit}" for bit in reversed(range(FCODE_BITS))]
-        pins += [f"qcode{bit}" for bit in reversed(range(QCODE_BITS))]
+        pins = _code_pins()
         values = _bits(fcode, FCODE_BITS, level) + _bits(qcode, QCODE_BITS, level)
 
-        lines = [f".include {self.header}"]
-        if self.temp is not None:
-            lines.append(f".temp {self.temp}")
-        lines.append(f".include {self.netlist}")
-        lines += [f".include {path}" for path in missing_blocks(self.netlist)]
-        lines += [f".include {TOP}",
-                  ".options method=gear reltol=1e-4",
+        lines = self.models()
+        lines += [".options method=gear reltol=1e-4",
                   f"vsupply vdd 0 {supply}",
                   f"vreference refsource 0 {self._level(VREF, ramp)}",
                   f"rreference refsource vref {SOURCE_OHMS}",
@@ -158,14 +171,26 @@ class Tester:
         if split:
             lines += _split_top()
         else:
-            lines.append(f"xdut vdd 0 vref inp inn voutp voutn {' '.join(pins)} pistune")
+            lines.append(self.instance(pins))
         nodesets = self.nearest_operating_point(fcode, qcode)
         if nodesets is not None and not (ramp or split):
-            lines.append(f".include {nodesets.name}")
+            lines.append(f".include {self._nodesets_for(nodesets, fcode, qcode).name}")
         lines += [f"cloadp voutp 0 {LOAD_FARADS}",
                   f"cloadn voutn 0 {LOAD_FARADS}",
                   f"rload voutp voutn {LOAD_OHMS}"]
         return "\n".join(lines)
+
+    def models(self):
+        """The device models, the temperature and the macro's netlists."""
+        lines = [f".include {self.header}"]
+        if self.temp is not None:
+            lines.append(f".temp {self.temp}")
+        lines.append(f".include {self.netlist}")
+        lines += [f".include {path}" for path in missing_blocks(self.netlist)]
+        return lines + [f".include {TOP}"]
+
+    def instance(self, pins):
+        return f"xdut vdd 0 vref inp inn voutp voutn {' '.join(pins)} pistune"
 
     @staticmethod
     def _level(value, ramp):
@@ -198,6 +223,21 @@ class Tester:
         nearest = min(self.operating_points, key=lambda codes: abs(codes[0] - fcode) + abs(codes[1] - qcode))
         return self.operating_points[nearest]
 
+    def _nodesets_for(self, nodesets, fcode, qcode):
+        """The nodesets of other codes without the nodes of a DAC whose code differs, since its
+        switch tree's nodes follow the code. At ss, -40 C, this took Q code 31 from code 30's point
+        in 4 s without gmin stepping, against 11 s; codes 4, 12 and 20 still needed it."""
+        kept_fcode, kept_qcode = _codes(nodesets)
+        dropped = [block for block, same in (("xdut.xfdac.", kept_fcode == fcode), ("xdut.xqdac.", kept_qcode == qcode))
+                   if not same]
+        if not dropped:
+            return nodesets
+        lines = [line for line in nodesets.read_text().splitlines()
+                 if not any(line.startswith(f".nodeset v({block}") for block in dropped)]
+        partial = self.folder / "partial_nodesets.inc"
+        partial.write_text("\n".join(lines) + "\n")
+        return partial
+
     def _keep_operating_point(self, path, fcode, qcode):
         """Nodesets for every node inside the macro, from a printed operating point. Nodes of the
         bench are left out, since another bench may not have them."""
@@ -221,18 +261,28 @@ class Tester:
     # tester calls
     def response(self, fcode, qcode, freqs):
         freqs = np.asarray(freqs, dtype=float)
-        ratios = freqs[1:] / freqs[:-1]
-        if np.allclose(ratios, ratios[0], rtol=1e-6):
-            per_decade = round((len(freqs) - 1) / math.log10(freqs[-1] / freqs[0]))
-            sweep = f"ac dec {per_decade} {freqs[0]:.6g} {freqs[-1] * 1.0001:.6g}"
-        else:
-            sweep = f"ac lin {len(freqs)} {freqs[0]:.9g} {freqs[-1]:.9g}"
         self.run("ac", self.circuit(fcode, qcode) + "\n.options keepopinfo",
-                 f"{sweep}\nlet h = v(voutp) - v(voutn)\nwrdata ac.txt h\nsetplot op1\nprint all > op.txt")
+                 f"{_sweep(freqs)}\nlet h = v(voutp) - v(voutn)\nwrdata ac.txt h\nsetplot op1\nprint all > op.txt")
         data = self.table("ac.txt", 3)
         self._keep_operating_point("op.txt", fcode, qcode)
-        h = data[:, 1] + 1j * data[:, 2]
-        return np.interp(freqs, data[:, 0], h.real) + 1j * np.interp(freqs, data[:, 0], h.imag)
+        return _resampled(data, freqs)
+
+    def responses(self, codes, freqs):
+        """The response at each (fcode, qcode) pair over one sweep, all in one ngspice run, which
+        reads the netlist once. The code pins are altered between analyses, and each operating
+        point starts from the nodesets of the pairs' middle codes."""
+        freqs = np.asarray(freqs, dtype=float)
+        codes = list(codes)
+        middle = codes[len(codes) // 2]
+        control = []
+        for index, (fcode, qcode) in enumerate(codes):
+            if not (0 <= fcode < 2 ** FCODE_BITS and 0 <= qcode < 2 ** QCODE_BITS):
+                raise ValueError(f"code out of range: fcode {fcode}, qcode {qcode}")
+            values = _bits(fcode, FCODE_BITS, self.vdd) + _bits(qcode, QCODE_BITS, self.vdd)
+            control += [f"alter v{pin} dc={value}" for pin, value in zip(_code_pins(), values)]
+            control += [_sweep(freqs), "let h = v(voutp) - v(voutn)", f"wrdata ac_{index}.txt h"]
+        self.run("ac_codes", self.circuit(*middle), "\n".join(control))
+        return [_resampled(self.table(f"ac_{index}.txt", 3), freqs) for index in range(len(codes))]
 
     def step(self, fcode, qcode, stop=STEP_STOP, delay=STEP_DELAY):
         """Differential output after a 1 mV differential input step, from the settled state."""

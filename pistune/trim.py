@@ -46,7 +46,11 @@ DECAY_LIMIT = 0.5
 
 
 class TrimError(Exception):
-    pass
+    """A trim that failed, with the codes and figures of its last measurement when it made one."""
+
+    def __init__(self, message, last=None):
+        super().__init__(message)
+        self.last = last
 
 
 class Tester(Protocol):
@@ -119,7 +123,7 @@ class _Session:
             return TrimError(f"{reason}. No figures measured")
         fcode, qcode, resonance = self.last
         return TrimError(f"{reason}. Last figures f0 {resonance.f0 / 1e6:.2f} MHz, "
-                         f"Q {resonance.q:.2f} at fcode {fcode}, qcode {qcode}")
+                         f"Q {resonance.q:.2f} at fcode {fcode}, qcode {qcode}", self.last)
 
     def sweep(self, fcode, qcode, freqs):
         self.sweeps += 1
@@ -221,9 +225,10 @@ class _Session:
         return chosen, points[chosen]
 
 
-def characterize(tester: Tester, fcode: int, qcode: int) -> response.Resonance:
-    """f0, signed Q and band edges at one pair of codes, by the coarse and fine sweeps of the trim."""
-    return _Session(tester).measure(fcode, qcode)
+def characterize(tester: Tester, fcode: int, qcode: int, guess: float | None = None) -> response.Resonance:
+    """f0, signed Q and band edges at one pair of codes, by the sweeps of the trim: one around
+    guess when it is given and holds the band, else the coarse and fine sweeps."""
+    return _Session(tester).measure(fcode, qcode, guess)
 
 
 def _stderr(line):

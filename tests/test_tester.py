@@ -86,3 +86,19 @@ def test_a_tester_starts_from_another_and_not_from_its_own_past(tmp_path):
     second = make_tester(tmp_path, start="trim")
     assert second.nearest_operating_point(0, 0).read_text() == first.nearest_operating_point(0, 0).read_text()
     assert make_tester(tmp_path, name="trim").nearest_operating_point(23, 17) is None
+
+
+def test_nodesets_of_other_codes_leave_out_the_dac_whose_code_differs(tmp_path):
+    first = make_tester(tmp_path)
+    (first.folder / "op.txt").write_text(OPERATING_POINT + "xdut.xqdac.t3 = 9.1e-01\nxdut.xfdac.t5 = 3.2e-01\n")
+    first._keep_operating_point("op.txt", 23, 17)
+
+    def included(fcode, qcode):
+        deck = first.circuit(fcode, qcode)
+        name = next(line.split()[1] for line in deck.splitlines() if line.endswith("nodesets.inc") or " nodesets_" in line)
+        return (first.folder / name).read_text()
+
+    assert "xqdac" in included(23, 17) and "xfdac" in included(23, 17)
+    assert "xqdac" not in included(23, 18) and "xfdac" in included(23, 18)
+    assert "xfdac" not in included(24, 17) and "xqdac" in included(24, 17)
+    assert "xdut.xcore.outp" in included(24, 18)

@@ -79,19 +79,23 @@ At tt a trim takes 7 sweeps, 2 passes and about 45 s. The layout, the tests (pyt
 
     make layout test signoff
 
-`.ci/run` installs what it uses and runs all three. Outside CI, `make review` runs the review sweep of `doc/review_sweep.rst` at tt, ss and ff, `make crossings` runs the rail and start-up benches at the crossings of the specification's ranges (`runs/crossings.toml`), and `make layout-png` redraws `doc/biquad_layout.png` from the GDS.
+`.ci/run` installs what it uses and runs all three. Outside CI, `make review` runs the review sweep of `doc/review_sweep.rst` at tt, ss and ff, `make crossings` runs the rail and start-up benches at the crossings of the specification's ranges (`runs/crossings.toml`), `make records` makes the long records of `doc/records.rst` (the 64 x 32 code map and the trim yield on the model, Q against vdd on the transistors), `make plots` draws the datasheet's plots from a sign-off run, and `make layout-png` redraws `doc/biquad_layout.png` from the GDS.
+
+The datasheet is `doc/datasheet.rst`. The Verilog-A model `model/pistune_bq.va` has the macro's pins and is compiled with OpenVAF; `xschem/pistune.sym` places the macro in an xschem testbench with the SPICE netlists behind it.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on its machines, with ngspice, KLayout, Magic and netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. The trim procedure needs Python 3.11 with numpy.
+The project needs `signoff`, the sign-off tool installed on its machines, with ngspice, OpenVAF, xschem, KLayout, Magic and netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. The trim procedure needs Python 3.11 with numpy; the plots need matplotlib, which `make plots` installs.
 
 | Path | Contents |
 |---|---|
 | `netlist/` | the six blocks and the top level `pistune.spice` |
 | `layout/` | the drawing script of the core and its snapshot |
-| `pistune/` | trim procedure, ngspice tester and measurements |
-| `benches/` | sign-off benches: trim, tones, drift, model, dr, power, rail, startup, and the review sweep |
+| `pistune/` | trim procedure, ngspice tester, measurements, the model's fit and its tester |
+| `model/` | the Verilog-A model |
+| `xschem/` | the xschem symbol of the macro |
+| `benches/` | sign-off benches: trim, tones, drift, model, dr, power, rail, startup, and the review sweep and Q against vdd outside CI |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `runs/` | the configuration of the crossing runs outside CI |
-| `doc/` | design review, review sweep, design failures and the layout snapshot |
+| `runs/` | the configuration of the crossing runs, and the scripts of the long records and the plots, outside CI |
+| `doc/` | datasheet, design review, review sweep, long records, design failures, plots and the layout snapshot |
 | `tests/` | tests of the trim and the measurements on analytic biquads in `tests/cases/`, and the planted faults in `tests/faults/` |
