@@ -9,6 +9,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pistune import measure
+
 CORNERS = ("tt", "ss", "ff")
 SIZE = (5.0, 3.2)
 DPI = 100
@@ -64,18 +68,17 @@ def steps(source, target, run):
     save(figure, target, "steps.png", run)
 
 
-def spectrum(source, target, run, settle=100e-9):
+def spectrum(source, target, run, settle=100e-9, window=500e-9):
+    # the record spans one period of the 2 MHz spacing, so the lines are fitted at the odd MHz
+    # where the tones and their products fall rather than read from FFT bins between them
     data = table(source / "spec" / "dr" / "tt" / "tester" / "tones_1000uv.txt")
-    keep = data[:, 0] >= settle
-    time, voltage = data[keep, 0], data[keep, 1]
-    window = np.hanning(len(voltage))
-    magnitude = 2 * np.abs(np.fft.rfft((voltage - voltage.mean()) * window)) / window.sum()
-    freqs = np.fft.rfftfreq(len(voltage), time[1] - time[0])
-    band = (freqs > 180e6) & (freqs < 220e6)
+    lines = np.arange(189e6, 212e6, 2e6)
+    amplitudes = np.array(measure.tone_amplitudes(data[:, 0], data[:, 1], lines, settle, settle + window))
+    level = 20 * np.log10(np.maximum(amplitudes / np.sqrt(2), 1e-12))
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(freqs[band] / 1e6, 20 * np.log10(np.maximum(magnitude[band], 1e-12)), linewidth=0.8)
-    axes.set(xlabel="frequency (MHz)", ylabel="output (dBV)", ylim=(-130, None),
-             title="two tones of 1 mV at 199 and 201 MHz, tt")
+    axes.vlines(lines / 1e6, -160, level, linewidth=2)
+    axes.set(xlabel="frequency (MHz)", ylabel="output per line (dBV rms)", ylim=(-160, 0),
+             title="two tones of 1 mV input at 199 and 201 MHz, tt")
     axes.grid(alpha=0.3)
     save(figure, target, "two_tones.png", run)
 

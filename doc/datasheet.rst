@@ -1,0 +1,257 @@
+pistune datasheet
+=================
+
+pistune is a trimmed 200 MHz bandpass filter macro on IHP SG13G2 at 1.2 V,
+for the IF strip of a receiver. The core is a pseudo-differential Rm-C
+biquad of CMOS inverters, after Lu, Wu and Tsai (Design Techniques for
+VHF/UHF High-Q Tunable Bandpass Filters Using Simple CMOS Inverter-Based
+Transresistance Amplifiers, Section II). INV1 to INV4 run from a core rail
+whose current comes from a constant-gm reference on rppd, so that their
+transconductance follows 1/R. A 6-bit rppd string DAC fed from the same
+reference sets the overdrive of the triode feedback devices, so f0 follows
+1/(R·C) at every code. Q is raised to 10 by conductance cancellation
+between cross-coupled and self-shorted inverters; a 5-bit DAC sets the
+supply of the self-shorted pair through a regulated rail. The output leaves
+through AC-coupled PMOS super followers.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - vref
+     - input
+     - bias reference, 0.9 V, driven through 50 ohm
+   * - inp, inn
+     - input
+     - differential signal, AC-coupled inside, driven through 50 ohm on each side
+   * - voutp, voutn
+     - output
+     - differential output into 1 pF on each side and 2 kohm differential
+   * - fcode5 to fcode0
+     - input
+     - static f0 trim code, binary, 0 gives the lowest f0
+   * - qcode4 to qcode0
+     - input
+     - static Q trim code, binary, a higher code gives a higher Q
+
+The SPICE view is ``netlist/pistune.spice`` with the six blocks beside it.
+``xschem/pistune.sym`` places the macro in an xschem testbench, with the
+pins above in the subcircuit's order, and includes the netlists when the
+testbench is netlisted. The Verilog-A view ``model/pistune_bq.va`` has the
+same pins.
+
+Results
+-------
+
+From ``.ci/run`` on a clean clone of commit dfc019d, with the core extracted
+from its layout and the other blocks as schematics; every figure is from the
+transistors but the model's error, which compares the compiled Verilog-A
+model with them. Each row holds at every corner named, tt at 1.2 V and 27 C,
+ss at 1.08 V and -40 C, ff at 1.32 V and 85 C, with trims at 27 C. The
+dynamic range is the one row missed, analysed in ``doc/failures.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 38 12
+
+   * - Row
+     - Limit
+     - Figure
+     - Status
+   * - f0 after trim, tt / ss / ff at 27 C
+     - 197 to 203 MHz
+     - 198.69 / 200.68 / 199.37 MHz at f0 codes 23 / 51 / 6
+     - met
+   * - f0 after trim, 8 mismatch dies at tt
+     - 197 to 203 MHz
+     - 198.71 to 200.58 MHz
+     - met
+   * - Q after trim, tt / ss / ff
+     - 8 to 12
+     - 10.43 / 9.94 / 9.48 at Q codes 17 / 27 / 11
+     - met
+   * - Q after trim, 8 mismatch dies
+     - 8 to 12
+     - 9.61 to 10.22
+     - met
+   * - Q at 0 and 70 C with the 27 C codes
+     - 5 to 30
+     - 7.58 to 11.65
+     - met
+   * - ringing fall after a step, 0 and 70 C
+     - at least 20 dB
+     - 53.4 to 57.5 dB
+     - met
+   * - Q at -40 and 85 C (stretch)
+     - 5 to 30
+     - 7.00 to 14.92
+     - met
+   * - largest f0 step, tt / ss / ff
+     - at most 1.5 %
+     - 1.422 / 1.348 / 1.379 %
+     - met
+   * - smallest f0 step (monotonic)
+     - at least 0
+     - 0.853 / 1.147 / 0.717 %
+     - met
+   * - model f0 error over the f0 codes
+     - at most 3 %
+     - 0.055 / 0.064 / 0.098 %
+     - met
+   * - dynamic range at tt
+     - at least 40 dB
+     - 29.54 dB (noise 453 uV rms, 13.6 mV rms per tone at -40 dBc)
+     - missed
+   * - power at tt
+     - at most 7.5 mW
+     - 4.189 mW
+     - met
+   * - selectivity, tt / ss / ff and 4 dies
+     - at least 20 dB
+     - 24.06 / 23.35 / 23.54 dB, dies 23.45 to 24.05 dB
+     - met
+   * - lowest loop phase margin
+     - at least 45 deg
+     - 55.9 to 57.8 deg
+     - met
+   * - start-up of the reference and rails
+     - at most 10 us
+     - 1.316 to 1.867 us
+     - met
+   * - start-up of the core, 0 and 70 C
+     - at most 10 us
+     - 1.672 to 2.230 us
+     - met
+   * - f0 drift 0 to 70 C (stretch)
+     - at most 12 %
+     - -1.78 to 0.84 %
+     - met
+
+Trim procedure
+--------------
+
+The tester drives the input and vref through 50 ohm, holds the code pins
+static and loads the outputs as above. One sweep is an AC measurement of
+the differential output at a pair of codes, from which f0 is the peak and Q
+follows from the -3 dB band, with its sign from the phase slope through the
+peak.
+
+1. Measure at the start codes (f0 code 32, Q code 0) with a coarse sweep
+   from 50 MHz to 1 GHz and a fine sweep around its peak.
+2. Predict the f0 code from the error of ln f0 and the local slope of ln f0
+   against code, measure it with one sweep of +-30 % around the predicted
+   f0, and repeat until the code lies within half a step of 200 MHz or two
+   adjacent codes bracket it.
+3. Climb the Q code from below toward Q = 10 in the same way, by the slope
+   of 1/Q against code.
+4. Repeat from step 2 at the new codes until a pass changes neither code
+   (at most four passes). The figures of a code measured again must agree.
+5. Accept f0 within 197 to 203 MHz and Q within 8 to 12, then check that
+   the ringing after a 1 mV input step decays over 80 ns.
+
+``python3 -m pistune.trim`` runs it against ngspice; ``make trim`` runs it
+at one corner on the extracted core and prints each pass, the trimmed codes
+and the number of sweeps.
+
+Behavioural model
+-----------------
+
+``model/pistune_bq.va`` is compiled by OpenVAF and loaded into ngspice with
+``pre_osdi``. It has the macro's pins and holds the bandpass of two
+integrators,
+
+.. math::
+
+   \frac{d\,v_b}{dt} = \omega_0 \left(\frac{A}{Q} v_{in} - v_l - \frac{v_b}{Q}\right),
+   \qquad \frac{d\,v_l}{dt} = \omega_0 v_b,
+
+so that the differential output v_b has the response
+A (ω0/Q) s / (s² + (ω0/Q) s + ω0²) and the peak gain A at f0. The code pins
+are read against half the supply. With u and v the f0 and Q codes mapped
+onto -1 to 1,
+
+.. math::
+
+   \ln f_0 = a_0 + a_1 u + a_2 u^2 + a_3 u^3, \qquad
+   \frac{1}{Q} = b_0 + b_1 v + b_2 v^2 + d_1 u + d_2 u^2 .
+
+The signed 1/Q carries right-half-plane poles as a negative value. The
+output drives the load through 1 ohm about a common mode of 0.77 V; the
+mixer load is outside the model.
+
+The model bench trims at 27 C, sweeps all 64 f0 codes at the trimmed Q code
+and all 32 Q codes at the trimmed f0 code on the transistors at its corner,
+fits the coefficients by least squares (ln f0 over the f0 sweep, 1/Q over
+both sweeps at once), simulates the compiled model over the same f0 sweep and
+prints the largest f0 error.
+
+.. list-table:: Model coefficients fitted in CI of dfc019d
+   :header-rows: 1
+
+   * - Corner
+     - a0, a1, a2, a3
+     - b0, b1, b2
+     - d1, d2
+     - A
+     - f0 error
+   * - tt
+     - 19.2147, 0.3862, -0.0451, -0.0116
+     - 0.1839, -0.2108, -0.0041
+     - 0.2427, -0.0189
+     - 22.90
+     - 0.055 %
+   * - ss
+     - 18.8684, 0.4106, -0.0152, -0.0077
+     - -0.0779, -0.1127, 0.0050
+     - 0.4042, -0.0295
+     - 21.51
+     - 0.064 %
+   * - ff
+     - 19.3977, 0.3464, -0.0548, -0.0078
+     - 0.2075, -0.2334, -0.0086
+     - 0.1571, -0.0071
+     - 17.92
+     - 0.098 %
+
+Curves
+------
+
+The plots are drawn by ``runs/plots.py`` (``make plots``) from the sign-off
+run named in their corner, on the extracted core with the other blocks as
+schematics.
+
+.. figure:: plots/response.png
+
+   Differential response at the trimmed codes, tt, ss and ff at 27 C, from
+   the trim's last sweep.
+
+.. figure:: plots/f0_codes.png
+
+   f0 against the f0 code at the trimmed Q code, each corner at its own
+   temperature: the transistors (points) and the fitted model (lines), from
+   the model bench. The grey band is 197 to 203 MHz.
+
+.. figure:: plots/steps.png
+
+   Differential output after a 1 mV input step at tt, 0 and 70 C, with the
+   codes trimmed at 27 C, from the drift bench.
+
+.. figure:: plots/two_tones.png
+
+   Output lines with two tones of 1 mV input at 199 and 201 MHz at tt, from
+   the dr bench, fitted at the odd MHz over one period of the 2 MHz
+   spacing. This level gives IM3 of -37.4 dBc, the nearer of the bench's two
+   levels to -40 dBc.
+
+.. figure:: biquad_layout.png
+
+   Layout of the core, 110 x 126 um.

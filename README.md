@@ -21,7 +21,7 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 9a8e053 with HOME empty (8 cores, 20.5 minutes in all), with the core extracted from its layout and the other blocks as schematics. Every row was met but dr, missed, and model f0, whose Verilog-A model is not built yet; both are listed in `signoff/pending`, so `signoff/pistune.toml` ends SIGNOFF OPEN. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it.
+From `.ci/run` on a clean clone of commit dfc019d with HOME empty (8 cores, 27.7 minutes in all), with the core extracted from its layout and the other blocks as schematics. Every row was met but dr, missed and listed in `signoff/pending`, so `signoff/pistune.toml` ends SIGNOFF OPEN; both planted circuit faults were caught. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
@@ -30,19 +30,19 @@ From `.ci/run` on a clean clone of commit 9a8e053 with HOME empty (8 cores, 20.5
 | Q after trim, tt / ss / ff | 8 to 12 | 10.43 / 9.94 / 9.48 at Q codes 17 / 27 / 11 | met |
 | Q with mismatch, 8 dies | 8 to 12 | 9.61 to 10.22 | met |
 | Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 11.65 / 9.02, ss 10.41 / 9.72, ff 11.04 / 7.58 | met |
-| ringing fall at 0 and 70 C, 20 to 70 ns against 150 to 200 ns | at least 20 dB | 53.5 to 57.5 dB | met |
+| ringing fall at 0 and 70 C, 20 to 70 ns against 150 to 200 ns | at least 20 dB | 53.4 to 57.5 dB | met |
 | Q at -40 and 85 C (stretch) | 5 to 30 | 7.00 to 14.92 | met |
 | selectivity, tt / ss / ff and 4 dies | at least 20 dB | 24.06 / 23.35 / 23.54, dies 23.45 to 24.05 dB | met |
 | power at tt | at most 7.5 mW | 4.189 mW | met |
 | loop phase margin, tt / ss / ff | at least 45 deg | 57.3 / 57.8 / 55.9 deg | met |
 | start-up of reference and rails, tt / ss / ff | at most 10 us | 1.371 / 1.867 / 1.316 us | met |
 | start-up of the core, 0 and 70 C | at most 10 us | 1.672 to 2.230 us | met |
-| largest and smallest f0 step | at most 1.5 %, at least 0 | 1.422 / 1.348 / 1.379 % largest, 0.852 / 1.147 / 0.714 % smallest at tt / ss / ff | met |
+| largest and smallest f0 step | at most 1.5 %, at least 0 | 1.422 / 1.348 / 1.379 % largest, 0.853 / 1.147 / 0.717 % smallest at tt / ss / ff | met |
 | dynamic range at tt | at least 40 dB | 29.54 dB (noise 453 uV, 13.6 mV per tone) | missed |
-| model f0 | at most 3 % | model not built | open |
+| model f0 error over the f0 codes, tt / ss / ff | at most 3 % | 0.055 / 0.064 / 0.098 % | met |
 | f0 drift 0 to 70 C (stretch) | at most 12 % | -1.78 to 0.84 % | met |
 
-The start-up at ss is at 1.08 V and -40 C with the 27 C codes, where the core used to lock into a limit cycle; the cross pair's tails fixed it (doc/failures.rst). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 126 um core and catches the planted layout fault; its f0 row is met on the extracted core but counts as schematic until the other blocks are drawn.
+The start-up at ss is at 1.08 V and -40 C with the 27 C codes, where the core used to lock into a limit cycle; the cross pair's tails fixed it (doc/failures.rst). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 126 um core and catches the planted layout fault, and its trim bench meets the f0 row on the extracted core alone, with the other blocks' schematics around it.
 
 ### CI time
 
@@ -64,6 +64,8 @@ Wall time of the whole `.ci/run` on a clean clone with HOME empty, on an otherwi
 | whole `.ci/run`, wall time | | 37.8 min | 20.5 min | |
 
 The rail bench is unchanged: each of its 30 AC analyses solves the operating point of the whole macro again by gmin stepping.
+
+With the Verilog-A model fitted in the model bench and the planted fault of reversed f0 code bits (commit dfc019d, clean clone, HOME empty), the whole `.ci/run` takes 27.7 minutes and the benches 160.5 CPU minutes by the same count: model 20.6 (longest 7.8 minutes at ss, where most Q codes' operating points need gmin stepping; the bench runs three testers at once, so its span understates its CPU time), the fault's model runs 19.8 (longest 9.3), the rail fault 12.3, and the rest as above within the load of a fuller machine. The fault stage runs after the rows, so the slowest fault run adds its whole span to the wall time.
 
 ## Use
 
@@ -98,4 +100,4 @@ The project needs `signoff`, the sign-off tool installed on its machines, with n
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `runs/` | the configuration of the crossing runs, and the scripts of the long records and the plots, outside CI |
 | `doc/` | datasheet, design review, review sweep, long records, design failures, plots and the layout snapshot |
-| `tests/` | tests of the trim and the measurements on analytic biquads in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the trim and the measurements on analytic biquads in `tests/cases/`, of the model's fit and of the xschem symbol, and the planted faults in `tests/faults/` |
