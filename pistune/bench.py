@@ -13,8 +13,6 @@ TRIM_TEMP = 27
 TRIM_NAME = "trim"
 PEAK_SPAN = 0.5
 PEAK_POINTS = 501
-NEAR_SPAN = 0.3
-NEAR_POINTS = 211
 
 
 def figure(name, value, digits=3):
@@ -27,18 +25,9 @@ def trimmed():
     return trim.trim(tester)
 
 
-def peak_frequency(tester, fcode, qcode, guess=None):
+def peak_frequency(tester, fcode, qcode):
     """Peak of the response, from the coarse sweep and a fine sweep of 0.2 % steps over +-50 % around it.
-    Q may be low or negative away from the trimmed codes, so band edges are not needed here. With a
-    guess, a sweep of 0.25 % steps over +-30 % around it comes first, and the two sweeps above
-    follow only if it holds no clear peak."""
-    if guess is not None:
-        near = np.geomspace(guess / (1 + NEAR_SPAN), guess * (1 + NEAR_SPAN), NEAR_POINTS)
-        try:
-            frequency, _ = response.peak(near, tester.response(fcode, qcode, near))
-            return frequency
-        except MeasurementError:
-            pass
+    Q may be low or negative away from the trimmed codes, so band edges are not needed here."""
     center, _ = response.peak(trim.COARSE, tester.response(fcode, qcode, trim.COARSE))
     fine = np.linspace(center * (1 - PEAK_SPAN), center * (1 + PEAK_SPAN), PEAK_POINTS)
     frequency, _ = response.peak(fine, tester.response(fcode, qcode, fine))

@@ -1,10 +1,8 @@
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
-from pistune.tester import (ERROR, FCODE_BITS, LOAD_FARADS, LOAD_OHMS, QCODE_BITS, ROOT, VREF,
-                            SimulationError, Tester, _bits, _environment)
+from pistune.tester import (FCODE_BITS, LOAD_FARADS, LOAD_OHMS, QCODE_BITS, ROOT, VREF,
+                            SimulationError, Tester, _bits)
 
 SOURCE = ROOT / "model" / "pistune_bq.va"
 
@@ -49,9 +47,8 @@ def model_responses(folder, osdi, coefficients, codes, sweep, name="model_sweep"
     """Differential response of the model at each (fcode, qcode) pair of codes, every copy with
     its own code pins and the mixer load, in one AC run over sweep = (start, stop, points per
     decade). Returns the frequencies and one row of response for each pair."""
-    folder = Path(folder)
-    parameters = " ".join(f"{key}={value:.9g}" for key, value in coefficients.parameters().items())
-    lines = [f"* pistune model at {len(codes)} codes", f".model bq pistune_bq {parameters}",
+    runner = ModelTester(coefficients, osdi, folder, name="sweeps", vdd=vdd)
+    lines = [runner.models()[0].replace("pistune_bq_die", "bq"),
              f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", f"vref vref 0 {VREF}",
              "vinp inp 0 dc 0 ac 0.5", "vinn inn 0 dc 0 ac 0.5 180"]
     for index, (fcode, qcode) in enumerate(codes):
@@ -61,20 +58,9 @@ def model_responses(folder, osdi, coefficients, codes, sweep, name="model_sweep"
                   f"cp{index} p{index} 0 {LOAD_FARADS}", f"cn{index} n{index} 0 {LOAD_FARADS}",
                   f"rl{index} p{index} n{index} {LOAD_OHMS}"]
     start, stop, per_decade = sweep
-    lines += [".control", f"pre_osdi {Path(osdi).resolve()}", f"ac dec {per_decade} {start:g} {stop:g}",
-              *(f"let h{index} = v(p{index}) - v(n{index})" for index in range(len(codes))),
-              f"wrdata {name}.txt {' '.join(f'h{index}' for index in range(len(codes)))}",
-              ".endc", ".end"]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env=_environment(folder))
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    table = folder / f"{name}.txt"
-    if result.returncode != 0 or ERROR.search(output) or not table.is_file():
-        raise SimulationError(f"model AC run failed, see {folder / f'{name}.log'}")
-    data = np.loadtxt(table, ndmin=2)
-    if data.shape[1] != 3 * len(codes):
-        raise SimulationError(f"{table} holds {data.shape[1]} columns for {len(codes)} codes")
+    control = [f"ac dec {per_decade} {start:g} {stop:g}",
+               *(f"let h{index} = v(p{index}) - v(n{index})" for index in range(len(codes))),
+               f"wrdata {name}.txt {' '.join(f'h{index}' for index in range(len(codes)))}"]
+    runner.run(name, "\n".join(lines), "\n".join(control))
+    data = runner.table(f"{name}.txt", 3 * len(codes))
     return data[:, 0], (data[:, 1::3] + 1j * data[:, 2::3]).T
