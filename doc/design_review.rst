@@ -333,7 +333,9 @@ Findings
        start-up and two-tone records are cut to what their figures need.
      - Wall time and CPU minutes by bench in the README: 20.5 minutes and
        118 CPU minutes against 37.8 and 229 on 2b20e2d (clean clones, idle
-       8-core machine), every row as before.
+       8-core machine), every row as before. With the fitted model and its
+       planted fault added, 27.7 minutes (CI of dfc019d), under the aim but
+       with little margin; the model bench at ss and its fault run set it.
    * - R32
      - With the trimmed Q code, f0 code 0 has right-half-plane poles at tt
        (1/Q -0.096) and ss (-0.468), and the Q-f0 coupling is 0.898 at ss

@@ -156,13 +156,16 @@ Records longer than their figures
    about 23 dB between its windows, and the two-tone window is one period
    of the 2 MHz spacing. At tt the dr bench gives the same figures as
    before (29.54 dB, 13.59 mV per tone) in 6.7 minutes, and the start-up
-   runs take under 3 minutes with their trims. The whole ``.ci/run`` on a
+   runs take under 3 minutes with their trims (signoff sim of the work tree
+   after 2b20e2d, extracted core, other blocks as schematics). The whole ``.ci/run`` on a
    clean clone fell from 37.8 minutes (2b20e2d) to 20.5 (9a8e053), and its
    benches from 229 to 118 CPU minutes, every row met as before.
 
 Q codes batched from one operating point
    The model bench first swept 96 codes at one fresh ngspice run each, 7.9
-   minutes at tt, most of it reading the netlist. Runs of eight f0 codes
+   minutes at tt, most of it reading the netlist (signoff sim of the work
+   tree after 644990c, extracted core, other blocks as schematics; the
+   timings below are from the same runs and scratch decks made from them). Runs of eight f0 codes
    each, the code pins altered between analyses, took it to 5.0 minutes
    with the same step figures, but a run of eight Q codes took 52 s against
    about 26 s for eight single runs: each operating point starts from the
@@ -188,7 +191,8 @@ Model sweep without a clear peak at ss
    and at ss f0 code 0 with the trimmed Q code, where the fit gives f0 near
    103 MHz and 1/Q near -0.59 (right-half-plane poles with a Q of 1.7), the
    response at 80 MHz lay less than 3 dB under the peak, so the bench
-   stopped with no clear peak. Fix: 40 MHz to 1 GHz.
+   stopped with no clear peak (signoff sim of the work tree after 644990c,
+   figures from the model's fit to the extracted core). Fix: 40 MHz to 1 GHz.
 
 make trim on a fresh clone
    ``make trim`` failed at once on a fresh clone, since it did not build

@@ -77,7 +77,7 @@ It builds the layout, makes one trim at `CORNER` (tt by default, or ss or ff), p
 
     make trim CORNER=ss FCODE=40
 
-At tt a trim takes 7 sweeps, 2 passes and about 45 s. The layout, the tests (pytest) and `signoff run` on each configuration in `signoff/`:
+At tt a trim takes 7 sweeps, 2 passes and about 45 s (`make trim` on a fresh clone of 644990c, extracted core). The layout, the tests (pytest) and `signoff run` on each configuration in `signoff/`:
 
     make layout test signoff
 
