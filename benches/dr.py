@@ -11,7 +11,11 @@ from pistune.tester import Tester
 
 TONES = (199e6, 201e6)
 PRODUCTS = (197e6, 203e6)
-LEVELS = (1e-3, 2e-3)
+FIRST_LEVEL = 1e-3
+# about 3 dB of input past the predicted level, so that the second level brackets -40 dBc
+LEVEL_STEP = 1.4
+MOST_LEVELS = 4
+TARGET_DBC = -40.0
 SETTLE = 100e-9
 # one period of the 2 MHz spacing, over which the tones and their products are orthogonal
 WINDOW = 500e-9
@@ -72,22 +76,39 @@ def two_tones(tester, result, amplitude):
     return min(amplitudes[:2]), max(amplitudes[2:])
 
 
+def bracket(tester, result):
+    """Two input levels whose IM3 lies on either side of TARGET_DBC, each as (input, tone, im3). Each
+    next level is the slope-2 prediction from the last one, LEVEL_STEP beyond it."""
+    levels = []
+    amplitude = FIRST_LEVEL
+    while len(levels) < MOST_LEVELS:
+        tone, im3 = two_tones(tester, result, amplitude)
+        levels.append((amplitude, tone, im3))
+        above = [level for level in levels if 20 * math.log10(level[2] / level[1]) >= TARGET_DBC]
+        below = [level for level in levels if 20 * math.log10(level[2] / level[1]) < TARGET_DBC]
+        if above and below:
+            return max(below), min(above)
+        predicted = amplitude * measure.level_at_im3(tone, im3, TARGET_DBC) / tone
+        amplitude = predicted / LEVEL_STEP if above else predicted * LEVEL_STEP
+    raise measure.MeasureError(f"no two of {MOST_LEVELS} input levels bracket {TARGET_DBC} dBc")
+
+
 def run():
     result = bench.trimmed()
     tester = Tester(start=bench.TRIM_NAME)
     resonance = trim.characterize(tester, result.fcode, result.qcode)
     noise, shares = in_band_noise(tester, result, resonance)
 
-    # the tone level at -40 dBc from the stronger of two levels still in the weakly nonlinear region
-    levels = [two_tones(tester, result, amplitude) for amplitude in LEVELS]
-    tone, im3 = levels[-1]
-    level = measure.level_at_im3(tone, im3)
-    rms = level / math.sqrt(2)
+    # the tone level at -40 dBc, interpolated in dB between two levels on either side of it
+    low, high = bracket(tester, result)
+    rms = measure.level_between(low[1:], high[1:], TARGET_DBC) / math.sqrt(2)
 
     bench.figure("noise_uv", 1e6 * noise, 1)
     bench.figure("tone_mv", 1e3 * rms, 2)
-    bench.figure("im3_dbc", 20 * math.log10(im3 / tone), 2)
-    bench.figure("im3_low_dbc", 20 * math.log10(levels[0][1] / levels[0][0]), 2)
+    bench.figure("input_low_mv", 1e3 * low[0], 3)
+    bench.figure("im3_low_dbc", 20 * math.log10(low[2] / low[1]), 2)
+    bench.figure("input_high_mv", 1e3 * high[0], 3)
+    bench.figure("im3_dbc", 20 * math.log10(high[2] / high[1]), 2)
     bench.figure("dr_db", 20 * math.log10(rms / noise), 2)
     for group, share in shares.items():
         bench.figure(f"noise_{group}_pct", 100 * share, 1)

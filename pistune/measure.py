@@ -26,14 +26,20 @@ def _window(time, voltage, start, stop):
     return time[inside], voltage[inside]
 
 
-def tone_amplitudes(time, voltage, freqs, start, stop):
-    """Peak amplitude of each tone over a window, by a least-squares fit of sines, cosines and an offset."""
+def tone_phasors(time, voltage, freqs, start, stop):
+    """Complex amplitude of each tone over a window, by a least-squares fit of sines, cosines and an
+    offset, as ngspice's AC phasors: the tone is Re(P exp(j w t))."""
     time, voltage = _window(*_record(time, voltage), start, stop)
     columns = [np.ones_like(time)]
     for freq in freqs:
-        columns += [np.sin(2 * math.pi * freq * time), np.cos(2 * math.pi * freq * time)]
+        columns += [np.cos(2 * math.pi * freq * time), np.sin(2 * math.pi * freq * time)]
     fit, *_ = np.linalg.lstsq(np.column_stack(columns), voltage, rcond=None)
-    return [float(math.hypot(fit[1 + 2 * index], fit[2 + 2 * index])) for index in range(len(freqs))]
+    return [complex(fit[1 + 2 * index], -fit[2 + 2 * index]) for index in range(len(freqs))]
+
+
+def tone_amplitudes(time, voltage, freqs, start, stop):
+    """Peak amplitude of each tone over a window."""
+    return [abs(phasor) for phasor in tone_phasors(time, voltage, freqs, start, stop)]
 
 
 def settle_time(time, voltage, target, tolerance):
@@ -71,3 +77,18 @@ def level_at_im3(tone, im3, target_dbc=-40.0):
         raise MeasureError("tone and IM3 amplitudes must be positive")
     dbc = 20 * math.log10(im3 / tone)
     return tone * 10 ** ((target_dbc - dbc) / 40)
+
+
+def level_between(first, second, target_dbc=-40.0):
+    """Output tone amplitude at which third-order products sit at target_dbc, interpolated in dB
+    between two (tone, im3) measurements whose IM3 lies on either side of it."""
+    points = []
+    for tone, im3 in (first, second):
+        if tone <= 0 or im3 <= 0:
+            raise MeasureError("tone and IM3 amplitudes must be positive")
+        points.append((20 * math.log10(im3 / tone), 20 * math.log10(tone)))
+    (low_dbc, low_db), (high_dbc, high_db) = sorted(points)
+    if not low_dbc < target_dbc <= high_dbc:
+        raise MeasureError(f"{low_dbc:.2f} and {high_dbc:.2f} dBc do not bracket {target_dbc:.1f} dBc")
+    fraction = (target_dbc - low_dbc) / (high_dbc - low_dbc)
+    return 10 ** ((low_db + fraction * (high_db - low_db)) / 20)

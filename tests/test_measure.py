@@ -60,3 +60,27 @@ def test_level_at_im3():
     assert measure.level_at_im3(0.1, 0.1 * 10 ** (-50 / 20)) == pytest.approx(0.1 * 10 ** (5 / 20))
     with pytest.raises(measure.MeasureError):
         measure.level_at_im3(0.1, 0.0)
+
+
+def test_tone_phasors_known_phase():
+    wave = 0.2 * np.cos(2 * math.pi * 197e6 * TIME + 0.5) + 0.01 * np.sin(2 * math.pi * 203e6 * TIME)
+    low, high = measure.tone_phasors(TIME, wave, [197e6, 203e6], 0, 399e-9)
+    assert low == pytest.approx(0.2 * np.exp(0.5j), abs=1e-6)
+    # sin is cos delayed by a quarter period
+    assert high == pytest.approx(-0.01j, abs=1e-6)
+
+
+def test_level_between_in_either_order():
+    # IM3 rises 2 dB a dB: -46 dBc at 10 mV and -34 dBc at 20 mV put -40 dBc at 10 mV + 3 dB
+    quiet = (0.01, 0.01 * 10 ** (-46 / 20))
+    loud = (0.02, 0.02 * 10 ** (-34 / 20))
+    expected = 10 ** ((20 * math.log10(0.01) + 3 * 20 * math.log10(2) / 6) / 20)
+    assert measure.level_between(quiet, loud) == pytest.approx(expected)
+    assert measure.level_between(loud, quiet) == pytest.approx(expected)
+
+
+def test_level_between_needs_a_bracket():
+    with pytest.raises(measure.MeasureError):
+        measure.level_between((0.01, 0.01 * 10 ** (-46 / 20)), (0.012, 0.012 * 10 ** (-43 / 20)))
+    with pytest.raises(measure.MeasureError):
+        measure.level_between((0.01, 0.0), (0.02, 1e-4))

@@ -1,0 +1,192 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pistune import bench, measure
+from pistune.tester import Tester
+
+TONES = (199e6, 201e6)
+PRODUCTS = (197e6, 203e6)
+FIRST_LEVEL = 1e-3
+TARGET_DBC = -40.0
+STEP = 50e-12
+SETTLE = 100e-9
+WINDOW = 500e-9
+
+# the core's pins, as nets of the bench
+TERMINALS = {"outp": "xdut.outp", "outn": "xdut.outn", "xp": "xdut.xcore.xp", "xn": "xdut.xcore.xn",
+             "vc": "xdut.vc", "vq": "xdut.vq", "vcn": "xdut.vcn", "vcp": "xdut.vcp"}
+RAILS = ("vc", "vq", "vcn", "vcp")
+GROUPS = {"inv1": ("inv1",), "neutralization": ("neutralization",), "rf": ("mnf", "mpf", "floor"),
+          "cross": ("cross", "tail"), "shorted": ("shorted_n", "shorted_p"), "mim": ("mim",)}
+
+
+def group_lines(netlist):
+    """The instance lines of the core for each group, continuations joined. The capacitors are the
+    group mim; wiring capacitance of an extracted core is linear and stays out."""
+    roles = bench.core_roles(netlist)
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = text.split(".subckt biquad", 1)[1].split(".ends", 1)[0]
+    lines = {group: [] for group in GROUPS}
+    nets = {}
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        if "cap_cmim" in words:
+            role = "mim"
+        elif words[0].lower() in roles:
+            role = roles[words[0].lower()][0]
+        else:
+            continue
+        group = next(name for name, members in GROUPS.items() if role in members)
+        lines[group].append(line)
+        for net in words[1:5]:
+            if "=" not in net and net not in TERMINALS and net != "vss" and not net.startswith("sg13"):
+                nets.setdefault(net, set()).add(group)
+    shared = [net for net, groups in nets.items() if len(groups) > 1]
+    if shared:
+        raise measure.MeasureError(f"net {shared[0]} of the core joins two groups")
+    return lines
+
+
+def two_tones(tester, result, amplitude):
+    """The core's pins and the differential output over a two-tone run."""
+    half = amplitude / 2
+    plus = [f"sin(0 {half} {freq:.6g})" for freq in TONES]
+    minus = [f"sin(0 {-half} {freq:.6g})" for freq in TONES]
+    nets = list(TERMINALS.values()) + ["voutp", "voutn"]
+    name = f"split_tones_{round(amplitude * 1e6)}uv"
+    tester.run(name, tester.circuit(result.fcode, result.qcode, inputs=(plus, minus)),
+               f"save {' '.join(nets)}\ntran {STEP} {SETTLE + WINDOW} 0 {STEP}\nlinearize {' '.join(f'v({net})' for net in nets)}\n"
+               f"wrdata {name}.txt {' '.join(f'v({net})' for net in nets)}")
+    data = tester.table(f"{name}.txt", 2 * len(nets))
+    time = data[:, 0]
+    waves = {pin: data[:, 1 + 2 * index] for index, pin in enumerate(TERMINALS)}
+    waves["core"] = waves["outp"] - waves["outn"]
+    waves["output"] = data[:, 2 * len(TERMINALS) + 1] - data[:, 2 * len(TERMINALS) + 3]
+    return time, waves
+
+
+def phasors(time, wave):
+    return measure.tone_phasors(time, wave, TONES + PRODUCTS, SETTLE, SETTLE + WINDOW)
+
+
+def transimpedances(tester, result):
+    """Differential core and output voltage per unit of differential current injected at the core's
+    outputs and at its inputs, at the two products."""
+    values = {}
+    for place, (plus, minus) in (("out", ("outp", "outn")), ("x", ("xp", "xn"))):
+        injection = (f"iinjectp 0 {TERMINALS[plus]} dc 0 ac 0.5\n"
+                     f"iinjectn 0 {TERMINALS[minus]} dc 0 ac 0.5 180")
+        tester.run(f"split_z_{place}", tester.circuit(result.fcode, result.qcode, inputs=("dc 0", "dc 0")) + "\n" + injection,
+                   f"ac lin 2 {PRODUCTS[0]:.6g} {PRODUCTS[1]:.6g}\n"
+                   f"let core = v({TERMINALS['outp']}) - v({TERMINALS['outn']})\nlet output = v(voutp) - v(voutn)\n"
+                   f"wrdata split_z_{place}.txt core output")
+        data = tester.table(f"split_z_{place}.txt", 6)
+        values[place] = {"core": data[:, 1] + 1j * data[:, 2], "output": data[:, 4] + 1j * data[:, 5]}
+    return values
+
+
+def _pwl(time, wave):
+    points = " ".join(f"{t:.6e} {v:.9e}" for t, v in zip(time, wave))
+    return f"pwl({points})"
+
+
+def group_currents(tester, name, lines, time, waves, frozen):
+    """Nonlinear differential current that a group draws from the core's outputs and inputs at the
+    two products: its current with its pins replayed from the two-tone run, less its linear
+    response to the same pins from an AC run at the operating point. With frozen, the rails stay at
+    their DC level in both."""
+    subckt = [f".subckt split_{name} {' '.join(TERMINALS)} vss", *lines, ".ends"]
+    instance = f"xgroup {' '.join(TERMINALS)} 0 split_{name}"
+    start = {pin: float(waves[pin][0]) for pin in TERMINALS}
+    replayed = [pin for pin in TERMINALS if not (frozen and pin in RAILS)]
+    options = ".options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9"
+    tag = f"split_{name}{'_frozen' if frozen else ''}"
+
+    sources = [f"vpin{pin} {pin} 0 {_pwl(time, waves[pin]) if pin in replayed else 'dc ' + repr(start[pin])}"
+               for pin in TERMINALS]
+    currents = " ".join(f"i(vpin{pin})" for pin in TERMINALS)
+    tester.run(tag, "\n".join([*tester.models(), options, *subckt, instance, *sources]),
+               f"tran {STEP} {time[-1]:.6e} 0 {STEP}\nlinearize {currents}\nwrdata {tag}.txt {currents}")
+    data = tester.table(f"{tag}.txt", 2 * len(TERMINALS))
+    # the source current flows out of the net, so the group draws its negative
+    drawn = {pin: phasors(data[:, 0], -data[:, 1 + 2 * index]) for index, pin in enumerate(TERMINALS)}
+
+    linear = {pin: [] for pin in TERMINALS}
+    for index, product in enumerate(PRODUCTS):
+        sources = []
+        for pin in TERMINALS:
+            phasor = phasors(time, waves[pin])[2 + index] if pin in replayed else 0
+            sources.append(f"vpin{pin} {pin} 0 dc {start[pin]!r} ac {abs(phasor):.9e} {math.degrees(np.angle(phasor)):.6f}")
+        tester.run(f"{tag}_ac{index}", "\n".join([*tester.models(), options, *subckt, instance, *sources]),
+                   f"ac lin 1 {product:.6g} {product:.6g}\nwrdata {tag}_ac{index}.txt {currents}")
+        row = tester.table(f"{tag}_ac{index}.txt", 3 * len(TERMINALS))[0]
+        for column, pin in enumerate(TERMINALS):
+            linear[pin].append(-(row[1 + 3 * column] + 1j * row[2 + 3 * column]))
+
+    def differential(plus, minus):
+        return np.array([(drawn[plus][2 + index] - linear[plus][index]) - (drawn[minus][2 + index] - linear[minus][index])
+                         for index in range(len(PRODUCTS))])
+
+    return differential("outp", "outn"), differential("xp", "xn")
+
+
+def contribution(impedances, out, x, node):
+    """The differential voltage at a node from nonlinear currents drawn at the outputs and inputs."""
+    return -(impedances["out"][node] * out + impedances["x"][node] * x)
+
+
+def run():
+    result = bench.trimmed()
+    tester = Tester(start=bench.TRIM_NAME)
+
+    # the split is made at the level that gives about -40 dBc, from a first run by the slope-2 rule
+    time, waves = two_tones(tester, result, FIRST_LEVEL)
+    output = phasors(time, waves["output"])
+    tone, im3 = min(map(abs, output[:2])), max(map(abs, output[2:]))
+    level = FIRST_LEVEL * measure.level_at_im3(tone, im3, TARGET_DBC) / tone
+    time, waves = two_tones(tester, result, level)
+    core, output = phasors(time, waves["core"]), phasors(time, waves["output"])
+    tone = min(map(abs, output[:2]))
+    impedances = transimpedances(tester, result)
+    buffer_gain = impedances["out"]["output"] / impedances["out"]["core"]
+
+    shares = {}
+    predicted_core = np.zeros(len(PRODUCTS), complex)
+    rails = np.zeros(len(PRODUCTS), complex)
+    for name, lines in group_lines(tester.netlist).items():
+        if not lines:
+            raise measure.MeasureError(f"no devices of group {name} in {tester.netlist}")
+        own = group_currents(tester, name, lines, time, waves, frozen=True)
+        whole = group_currents(tester, name, lines, time, waves, frozen=False)
+        shares[name] = contribution(impedances, *own, "output")
+        predicted_core += contribution(impedances, *whole, "core")
+        rails += contribution(impedances, whole[0] - own[0], whole[1] - own[1], "output")
+    shares["rails"] = rails
+    shares["buffer"] = np.array(output[2:]) - buffer_gain * np.array(core[2:])
+    actual = np.array(output[2:])
+    shares["rest"] = actual - sum(shares.values())
+
+    bench.figure("input_mv", 1e3 * level, 3)
+    bench.figure("tone_mv", 1e3 * tone / math.sqrt(2), 2)
+    for index, product in enumerate(PRODUCTS):
+        label = f"{round(product / 1e6)}mhz"
+        bench.figure(f"im3_{label}_dbc", 20 * math.log10(abs(actual[index]) / tone), 2)
+        # what the groups' currents leave unexplained at the core's outputs
+        bench.figure(f"core_unexplained_{label}_pct",
+                     100 * abs(core[2 + index] - predicted_core[index]) / abs(core[2 + index]), 1)
+    # each share is the part of the product along the whole, so the shares add up to 100 %
+    for name, values in shares.items():
+        value = values[0]
+        bench.figure(f"{name}_dbc", 20 * math.log10(max(abs(value), 1e-30) / tone), 2)
+        bench.figure(f"{name}_share_pct", 100 * (value * np.conj(actual[0])).real / abs(actual[0]) ** 2, 1)
+
+
+bench.main(run)
