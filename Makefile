@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout layout-png trim test signoff sim review crossings records plots clean
+.PHONY: all layout layout-png trim test signoff sim review split point crossings records plots clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -52,6 +52,15 @@ sim:
 # review sweep outside CI: f0 and steps at every eighth code, signed 1/Q, coupling and the design point, at 27 C
 review:
 	@for corner in tt ss ff; do signoff sim signoff/pistune.toml review --corner $$corner || exit 1; done
+
+# IM3 of the trimmed filter split by device role, and the output buffer alone, at tt, outside CI
+split: layout
+	signoff sim signoff/pistune.toml im3_split buffer_tones --corner tt --out build/split -j 2
+
+# overdrive of the core's devices and the output node's conductance against offset at the trimmed
+# codes and 27 C, at tt and ss, outside CI
+point: layout
+	signoff sim signoff/pistune.toml core_point --corner tt,ss --out build/point -j 2
 
 # shortest benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives sf fs

@@ -164,6 +164,47 @@ end
 echo "unity_gain_mhz = $&ugf_mhz"
 echo "z_vc_ohm = $&zcmax"
 echo "z_vc_400_ohm = $&zc400"
+
+* headroom at 27 c of every device hung from vdd, the least of them at the top f code and both
+* ends of the q code: vds beyond vdsat of the two pass devices, the replica feed, the f0 string
+* source and the q dac's level pass devices
+set devices = ( xcrail.xfp xcrail.xrf xfdac.xsrc xrail.xpass xqdac.xpa xqdac.xpb )
+set worst_headroom = 1000
+set worst_device = none
+option temp=27
+alterparam fb5=1
+alterparam fb4=1
+alterparam fb3=1
+alterparam fb2=1
+alterparam fb1=1
+alterparam fb0=1
+foreach code $codes
+  if $code = 0
+    alterparam qb4=0
+    alterparam qb3=0
+    alterparam qb2=0
+    alterparam qb1=0
+    alterparam qb0=0
+  else
+    alterparam qb4=1
+    alterparam qb3=1
+    alterparam qb2=1
+    alterparam qb1=1
+    alterparam qb0=1
+  end
+  reset
+  op
+  foreach device $devices
+    let margin = 1000*(abs(@n.{$device}.nsg13_lv_pmos[vds]) - abs(@n.{$device}.nsg13_lv_pmos[vdss]))
+    echo "headroom of $device, qcode $code: $&margin mv"
+    if margin < $worst_headroom
+      set worst_headroom = "$&margin"
+      set worst_device = "$device"
+    end
+  end
+end
+echo "least headroom at 27 c in $worst_device"
+echo "headroom_mv = $worst_headroom"
 .endc
 
 .end

@@ -15,13 +15,13 @@ xmnd2 nbias_drain nbias_drain vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 * replica follower
 * 20 ua through 19 kohm puts the outputs about 0.4 v below vdd and lets them track it
 xrreplica vdd replica_source vss rppd w=1u l=75u
-* about the follower current density (20 ua in 5.6u, 85 ua in 28u)
-xmreplica gate_bias gate_bias replica_source replica_source sg13_lv_pmos w=5.6u l=0.13u
+* about the follower current density (20 ua in 2.5u, 200 ua in 28u)
+xmreplica gate_bias gate_bias replica_source replica_source sg13_lv_pmos w=2.5u l=0.13u
 
 * current sources
-* 24x the reference, 480 ua; weak inversion keeps them saturated with 0.24 v across at the peak
-xmsourcep outp ibias vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48
-xmsourcen outn ibias vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48
+* 29x the reference, 570 ua; weak inversion keeps them saturated with 0.24 v across at the peak
+xmsourcep outp ibias vdd vdd sg13_lv_pmos w=232u l=0.5u ng=58
+xmsourcen outn ibias vdd vdd sg13_lv_pmos w=232u l=0.5u ng=58
 
 * coupling and gate bias
 * 2 pf against 50 kohm gives a 1.6 mhz corner and 100 ns settling
@@ -32,25 +32,27 @@ xrbp gate_bias gatep vss rppd w=0.5u l=96u
 xrbn gate_bias gaten vss rppd w=0.5u l=96u
 
 * followers
-* own n-well, bulk at source; 28u at 85 ua gives about 1.3 ms
+* own n-well, bulk at source; 28u at 200 ua gives about 2.3 ms
 * the width is capped by the input capacitance budget, since cgd is about 0.5 ff/um
 xmfp drainp gatep outp outp sg13_lv_pmos w=28u l=0.13u ng=4
 xmfn drainn gaten outn outn sg13_lv_pmos w=28u l=0.13u ng=4
-* 110 ua nominal: follower current plus the 10 ua shift current
+* 210 ua nominal: follower current plus the 10 ua shift current
+* The load takes 113 ua peak per side, so 200 ua in the follower holds its current swing near 15 %.
 * low current density, because the drain sits at only 0.24 v at ff and any sink nonlinearity lands on the follower current
-xmdp drainp nbias_drain vss vss sg13_lv_nmos w=44u l=0.5u ng=22
-xmdn drainn nbias_drain vss vss sg13_lv_nmos w=44u l=0.5u ng=22
+xmdp drainp nbias_drain vss vss sg13_lv_nmos w=100u l=0.5u ng=50
+xmdn drainn nbias_drain vss vss sg13_lv_nmos w=100u l=0.5u ng=50
 
 * shunt feedback
-* the shunt nmos takes the whole load current around 380 ua, so the follower current stays constant
+* the shunt nmos takes the load current around 360 ua, so the follower current stays nearly constant
 * The shunt gates are pins of their own, tied to the level-shift nodes at the top level, so the rail bench can break each loop.
 xmsp outp shuntp vss vss sg13_lv_nmos w=80u l=0.3u ng=16
 xmsn outn shuntn vss vss sg13_lv_nmos w=80u l=0.3u ng=16
 
 * shunt loop compensation
-* 1.2 pf on each follower drain makes it the dominant pole: about 58 deg at 240 mhz, against 39 deg at 0.8 ghz without
-xcmp drainp vss cap_cmim w=28u l=28u
-xcmn drainn vss cap_cmim w=28u l=28u
+* 0.6 pf on each follower drain makes it the dominant pole: about 59 deg at 430 mhz, against 48 deg at 0.9 ghz without
+* A larger capacitor lowers the loop gain at 200 mhz (about 2.3 here), which sets the follower's current swing.
+xcmp drainp vss cap_cmim w=20u l=20u
+xcmn drainn vss cap_cmim w=20u l=20u
 
 * level shift
 * 10 ua through 4 kohm lifts the shunt gate 40 mv above the follower drain.
