@@ -136,6 +136,156 @@ dynamic range is the one row missed, analysed in ``doc/failures.rst``.
      - -1.78 to 0.84 %
      - met
 
+Linearity and operating point
+-----------------------------
+
+The benches below run outside CI on commit d3654e6, with the core extracted
+from its layout and the other blocks as schematics, at 27 C and the codes
+that each corner trims to: f0 code 23 and Q code 17 at tt, 50 and 26 at ss
+1.08 V.
+
+IM3 by device role (``make split``, bench ``im3_split`` at tt). Two tones of
+0.886 mV at 199 and 201 MHz give 12.99 mV rms per tone at the output and
+IM3 of -39.85 dBc at 197 MHz. Each group of devices is replayed alone with
+the core's pins of that run, and its nonlinear current is taken to the
+output through the filter's transimpedance; the share is the part of the
+total along its phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - IM3 alone (dBc)
+     - Share (%)
+   * - Rf: MNF, MPF and the floor resistor RF0
+     - -39.95
+     - 90
+   * - INV1 and INV2
+     - -57.63
+     - 7.7
+   * - INV3 and INV4 with their tails
+     - -46.85
+     - -1.4
+   * - INV5 and INV6
+     - -61.57
+     - 1.4
+   * - the rails' ripple (vc, vq, vcn, vcp) through the groups
+     - -67.61
+     - 1.1
+   * - output buffer
+     - -85.85
+     - 0.4
+   * - neutralization
+     - -84.57
+     - 0.5
+   * - MIM capacitors
+     - -91.21
+     - 0.2
+   * - rest, the difference to the output's own product
+     - -72.43
+     - 0.0
+
+The groups' currents, summed, leave 2.3 % of the core's own product at
+197 MHz unexplained (1.8 % at 203 MHz), and the whole core replayed at once
+the same. With the pins' common mode removed, Rf alone falls to about -51 dBc
+(a scratch replay of the same split on 9d5140f): most of its IM3 is MNF's
+second-order term mixing the outputs' even-order common mode near 2 and
+400 MHz.
+
+Overdrive (vgs - vth) and margin beyond saturation (vds - vdsat) of each
+role, the mean over its fingers (``make point``, bench ``core_point``). MNF
+is a triode resistor; its negative margin is by design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt overdrive (V)
+     - tt margin (V)
+     - ss overdrive (V)
+     - ss margin (V)
+   * - INV1 NMOS
+     - 0.049
+     - 0.232
+     - 0.029
+     - 0.272
+   * - INV1 PMOS
+     - 0.094
+     - 0.330
+     - 0.079
+     - 0.374
+   * - MNF
+     - 0.145
+     - -0.171
+     - 0.198
+     - -0.200
+   * - INV3 NMOS
+     - 0.067
+     - 0.213
+     - 0.052
+     - 0.254
+   * - INV3 PMOS
+     - 0.101
+     - 0.318
+     - 0.092
+     - 0.358
+   * - INV5 NMOS
+     - 0.129
+     - 0.203
+     - 0.115
+     - 0.240
+   * - INV5 PMOS
+     - 0.233
+     - 0.364
+     - 0.097
+     - 0.349
+
+The pins at tt: vc 0.852 V, vq 0.953 V, vcn 0.793 V, the outputs 0.366 V; at
+ss: vc 0.916 V, vq 0.891 V, vcn 0.923 V, the outputs 0.396 V. INV2, INV4
+and INV6 match INV1, INV3 and INV5.
+
+Admittance of the output node at 200 MHz with the outputs held at a
+differential offset (same bench), the conductance G and its rise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset (mV)
+     - tt G (mS)
+     - tt rise (%)
+     - ss G (mS)
+     - ss rise (%)
+   * - 0
+     - 0.1837
+     - 0
+     - 0.1807
+     - 0
+   * - 10
+     - 0.1853
+     - 0.90
+     - 0.1822
+     - 0.83
+   * - 20
+     - 0.1903
+     - 3.60
+     - 0.1866
+     - 3.31
+   * - 30
+     - 0.1986
+     - 8.10
+     - 0.1941
+     - 7.44
+   * - 50
+     - 0.2250
+     - 22.50
+     - 0.2180
+     - 20.67
+
+The susceptance moves from 0.0513 to 0.0464 mS at tt and 0.0625 to 0.0434
+mS at ss over the same offsets. The output buffer alone (bench
+``buffer_tones``, 50 mV rms per tone at the output) gives -61.70 dBc at tt,
+-60.11 at ss and -61.79 at ff, with a gain of -0.34, -0.48 and -0.29 dB.
+
 Trim procedure
 --------------
 

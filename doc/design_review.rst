@@ -302,15 +302,26 @@ Findings
      - IM3 split by device role at the trimmed point first, gross
        cancellation kept small, the total cubic term shaped toward zero with
        large kicks still decaying, vc raised as far as ss allows.
-     - IM3 split by role, g3 of the network, overdrive table at tt and ss,
-       dr bench, row dr. Open (revision for dynamic range).
+     - IM3 split by role (``make split``, commit d3654e6, extracted core at
+       tt, codes 23 and 17, 12.99 mV rms per tone, -39.85 dBc): Rf -39.95
+       dBc and 90 % of the total, INV1 and INV2 -57.6 dBc, INV3 and INV4
+       with their tails -46.9 dBc at right angles to the rest (-1.4 %), INV5
+       and INV6 -61.6 dBc, rails -67.6, output buffer -85.9; 2.3 %
+       unexplained. Rf's IM3 is mostly MNF's second-order term mixing the
+       outputs' even-order common mode, and MNF runs at 0.145 V of
+       overdrive. Overdrive table and the output node's conductance against
+       offset at tt and ss (``make point``, datasheet); three attempts on
+       MNF's overdrive and the core's width (doc/failures.rst), best 32.91 dB
+       on the schematic, none kept. Open: dr stays in ``signoff/pending``.
    * - R29
      - The dr bench extrapolates the -40 dBc level from 2 mV of input, where
        IM3 is -27.6 dBc, the gain 0.5 dB compressed and the slope 2.6.
      - minor
      - Two input levels that bracket -40 dBc, interpolated in dB, both
        printed.
-     - dr bench. Open (revision for dynamic range).
+     - dr bench: the first level is 1 mV, the next the slope-2 prediction
+       of -40 dBc times or over 1.4, at most four levels, and both
+       bracketing levels' IM3 are printed. Met (CI of the README).
    * - R30
      - ``signoff/biquad.toml`` left its f0 row open, since its trim bench
        listed all six blocks and five have no layout.
@@ -344,8 +355,10 @@ Findings
      - Coupling budget 0.6 kept, the revised core's u and losses chosen with
        it, no right-half-plane pole from f0 code 0 to 63 at the trimmed Q
        code at any corner.
-     - Review sweep at tt, ss and ff on the final sizing. Open
-       (revision for dynamic range).
+     - Review sweep at tt, ss and ff on the final sizing (d3654e6): coupling
+       0.632 / 0.882 / 0.477, 1/Q at f0 code 0 -0.0951 at tt and -0.4577 at
+       ss. Open, in the review_sweep row of ``signoff/pending``: the core
+       whose u would meet it (attempt 3) was not kept.
    * - R33
      - Raising vc alone reaches its ceiling near 0.95 V at about 33 dB of
        dynamic range; 50 mV per tone would need vc above the 1.08 V supply
@@ -353,8 +366,9 @@ Findings
      - serious
      - IM3 split by role first, the total cubic term shaped toward zero, vc
        raised only as far as ss allows.
-     - dr bench on each attempt, recorded in ``doc/failures.rst``. Open
-       (revision for dynamic range).
+     - dr bench on each attempt, recorded in ``doc/failures.rst``. The split
+       moved the lever from vc to Rf: three attempts, 30.70, 30.81 and
+       32.91 dB on the schematic. Open.
    * - R34
      - The INV1 replica's feed device xrf has 0.164 V across it at ss, and
        64 mV at vc 1.016 V, where it loses about 25 % of its current and vc
@@ -362,15 +376,20 @@ Findings
      - serious
      - Every device hung from vdd keeps 50 mV beyond saturation at ss
        1.08 V, 27 C, printed by the rail bench.
-     - Rail bench at ss, crossing runs. Open (revision for dynamic range).
+     - The rail bench prints ``headroom_mv``, the least vds beyond vdsat at
+       27 C, f0 code 63 and Q codes 0 and 31: -446.6 mV at ss (the Q DAC's
+       level pass device at Q code 0), with the core rail's pass device at
+       -18 to -23 mV, the f0 string's source at -14 mV and the replica feed
+       at +22 mV. Open: vc was not raised; the review_sweep row lists it.
    * - R35
      - At ss the high-Q end of the Q window (1/Q 0.0743) is only 0.026 past
        the trimmed 0.100, so a 3 % loss of gm uses it.
      - serious
      - The high-Q end reaches 1/Q of at most 0.05 at ss, with steps of at
        most 0.015 near the trimmed codes.
-     - Review sweep at ss, rows q and q_mismatch. Open (revision for dynamic
-       range).
+     - Review sweep at ss: high-Q end 0.0649 (d3654e6), steps near the
+       trimmed codes about 0.007 at ss and 0.014 at tt; rows q and
+       q_mismatch met. Open for the 0.05.
    * - R36
      - One channel length for INV3 to INV6 fails either way: 0.5 um gave a
        limit cycle before the tails, 1 um adds about 3 pF a side and a
@@ -378,15 +397,18 @@ Findings
      - serious
      - Rule dropped. The tails, the self-shorted pair's length and ratio and
        the Q DAC's vq range shape the total cubic term.
-     - Step kicks at 0 C and ss -40 C, review sweep coupling. Open
-       (revision for dynamic range).
+     - Step kicks at 0 C and ss -40 C, review sweep coupling. No length or
+       ratio was changed, since the split gives INV3 to INV6 less than 3 %
+       of the IM3; the tails stay. Closed with the core unchanged.
    * - R37
      - The output buffer had no linearity budget; at 50 mV rms per tone it
        gives about -45 dBc, leaving the core -47 dBc.
      - serious
      - Buffer IM3 at most -52 dBc at 50 mV rms per tone, on the buffer alone.
-     - IM3 split (buffer share) and a two-tone run of the buffer alone. Open
-       (revision for dynamic range).
+     - ``buffer_tones`` (the buffer alone, 50 mV rms per tone): -61.70 /
+       -60.11 / -61.79 dBc at tt / ss / ff, after the followers were taken
+       to 200 uA (doc/failures.rst); share of the filter's IM3 in the split
+       -85.9 dBc. Met.
 
 Schematic and extraction
 ------------------------

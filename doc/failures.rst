@@ -430,6 +430,88 @@ Divider current through the tap tree
    The rail's 0.4 uA divider current through 1 um switches and a 124 kohm
    string moved the middle codes by 13 mV. Fix: 4 um switches and 31 kohm.
 
+Revision for dynamic range
+--------------------------
+
+The entries below come from issue 13. The split and the operating point are
+the benches ``im3_split`` and ``core_point`` outside CI (``make split``,
+``make point``) on commit d3654e6, the extracted core at tt and 27 C with
+every block at its trimmed codes (f0 code 23, Q code 17). The three attempts
+were dr runs of the schematic core with the new output buffer, each with its
+own trim at tt (``signoff sim signoff/pistune.toml dr --corner tt
+--schematic``) and the trims at ss and ff for the code margins, on scratch
+trees of 9d5140f that were not kept. On that tree the unchanged schematic core
+trims about 4 f0 codes lower than the extracted one at tt.
+
+The IM3 came from Rf, not from the cancelling network
+   The plan put the IM3 in INV3 to INV6, near threshold at vc = 0.852 V. The
+   split replays each group of devices alone with the pins of the two-tone
+   run (0.886 mV in, 12.99 mV rms per tone, -39.85 dBc at 197 MHz) and maps
+   its third-order current to the output: Rf (MNF, MPF and RF0) gives
+   -39.95 dBc and 90 % of the total, INV1 and INV2 -57.6 dBc (7.7 %), INV3
+   and INV4 with their tails -46.9 dBc at right angles to the rest (-1.4 %),
+   INV5 and INV6 -61.6 dBc (1.4 %), the rails -67.6 dBc, the output buffer
+   -85.9 dBc, the neutralization -84.6 dBc and the MIM -91.2 dBc; 2.3 % is
+   left unexplained. Replayed with the pins' common mode removed, Rf falls
+   to -51.3 dBc (scratch replay of the split of 9d5140f): most of its IM3
+   is MNF's second-order term mixing the even-order common mode of the
+   outputs (0.26 mV at 2 MHz, 0.06 mV at 400 MHz), which no loop holds at
+   those frequencies. MNF itself runs at 0.145 V of overdrive, where a DC
+   fit of the device gives g3/g1 = 3.7 /V^2 and g2/g1 = -4.3 /V, against
+   0.58 /V^2 and -2.6 /V at 0.25 V; its length moves the threshold but not
+   the linearity at equal overdrive. The output node's conductance rises
+   3.6 % at 20 mV of differential offset at tt and 3.3 % at ss, with the
+   susceptance nearly still (``core_point``). The lever is MNF's overdrive,
+   which the f0 DAC's top at ss bounds, and the outputs' common mode.
+
+Attempt 1: MNF narrowed to 8 um in two fingers
+   A narrower MNF needs more overdrive for the same Rf. The schematic gives
+   30.70 dB at tt (462.4 uV rms of noise, 15.86 mV rms per tone) against
+   29.44 dB for the extracted core unchanged (434.6 uV, 12.89 mV, scratch
+   dr run of d3654e6's tree). The split of this point (15.85 mV per tone)
+   still gives Rf 75 % (-40.2 dBc), with INV3 and INV4 now 13.5 %
+   (-43.0 dBc). The trims land at f0 codes 32, 60 and 15 and Q codes 12,
+   14 and 8 at tt, ss and ff: code 60 at ss breaks the rule of four codes
+   from either end. Not kept.
+
+Attempt 2: MNF at 9 um in two fingers
+   30.81 dB at tt (451.9 uV, 15.69 mV per tone; -40.06 dBc at 1 mV of input
+   and -34.76 dBc at 1.405 mV), codes 28, 54 and 11 (Q codes 12, 13, 8).
+   The extracted core trims about 4 codes higher, near 58 at ss, which
+   leaves one code for mismatch, and the rail bench shows that the f0
+   string's source at the top code already lacks 14 mV of saturation at ss
+   (below). For 1.4 dB the margin was not worth it. Not kept.
+
+Attempt 3: attempt 1 with the whole core 1.5 times wider
+   INV1 to INV6, the neutralization, MPF, Co, Cd and the core rail's pass
+   device at 1.5 times, RF0 at two thirds, to lower the noise: 32.91 dB at
+   tt (377.2 uV, 16.68 mV per tone) at 5.709 mW, with codes 32, 60 and 15
+   (Q codes 12, 15, 9). The code at ss breaks the margin as in attempt 1,
+   and the core would have to be redrawn; at 7 dB short it does not close
+   the row. Not kept.
+
+No headroom above vc or the f0 string at ss
+   The plan asked to raise vc as far as ss allows, with 50 mV beyond
+   saturation on every device hung from vdd at ss 1.08 V, 27 C (R34). The
+   rail bench now prints that margin at f0 code 63 and both ends of the Q
+   code: at ss (``signoff sim signoff/pistune.toml rail --corner ss`` on
+   d3654e6's tree) the core rail's pass device lacks 18 to 23 mV, the f0
+   string's source 14 mV, while the replica feed keeps 22 mV. At Q code 0,
+   the low-Q end, where vq is asked to come near vdd, the Q rail's pass
+   device lacks 364 mV (it keeps 67 mV at Q code 31) and the Q DAC's level
+   pass device 447 mV. vc cannot rise at ss without a rail of less drop,
+   and neither can the overdrive of MNF. Not fixed.
+
+Output buffer at -43 dBc alone
+   At 50 mV rms per tone the output buffer alone gave -43.1 dBc at tt,
+   against the plan's -52 (R37). Cause: its followers ran at 85 uA while the
+   load took 113 uA peak, so their current swung by more than half. Fix:
+   200 uA in each follower, a sink of 100 um, a source of 232 um and a 0.6 pF
+   compensation capacitor in place of 1.2 pF, which keeps more of the shunt
+   loop's gain at 200 MHz: -61.70 / -60.11 / -61.79 dBc at tt / ss / ff, gain
+   -0.34 / -0.48 / -0.29 dB, the loop at 59.4 / 58.6 / 60.3 degrees, for
+   0.23 mW (``buffer_tones``, and the rail bench, at each corner).
+
 Open failures
 -------------
 
@@ -438,22 +520,25 @@ with the core extracted from its layout and the other blocks as schematics,
 unless a run is named.
 
 Dynamic range of 30 dB
-   Attempt 1 of the revision gave 27.1 dB at tt (sign-off run of 3f83b17):
-   445 uV rms of noise, -40 dBc IM3 at 10.1 mV rms per tone. Attempt 2, the
-   rebalance of INV3 to INV6 against the common mode, gave 28.6 dB on the
-   schematic (455.6 uV, 12.3 mV per tone). Attempt 3, INV3 and INV4 11 %
-   wider for the extracted core, gives 30.16 dB: 422 uV rms, 13.6 mV per
-   tone, IM3 -27.3 dBc at 2 mV of input and -39.8 dBc at 1 mV. The noise
-   meets its 500 uV budget, so the shortfall of 10 dB is the tone, which
-   should be 70 mV. Cause: the cancelling inverters run near threshold at
-   vc = 0.85 V, where their conductance is exponential in the swing, and
-   the cancellation ratio multiplies their IM3. Half of the noise is Rf's.
-   The tails that fixed the limit cycle at ss, -40 C, with 0.27 pF less
-   MIM on each output, give 29.54 dB (sign-off run of 486fede): 453.1 uV
-   rms and 13.59 mV per tone, IM3 -27.2 dBc at 2 mV of input and -37.4 dBc
-   at 1 mV. The tails hold the pair's current under large swing but do not
-   straighten it at 14 mV. Not fixed: the row stays open with this
-   analysis.
+   Attempt 1 of the revision on the core rail gave 27.1 dB at tt (sign-off
+   run of 3f83b17): 445 uV rms of noise, -40 dBc IM3 at 10.1 mV rms per
+   tone. Attempt 2, the rebalance of INV3 to INV6 against the common mode,
+   gave 28.6 dB on the schematic (455.6 uV, 12.3 mV per tone). Attempt 3,
+   INV3 and INV4 11 % wider for the extracted core, gave 30.16 dB (422 uV,
+   13.6 mV per tone). The tails that fixed the limit cycle at ss, -40 C,
+   gave 29.54 dB (sign-off run of 486fede). The plan then put the cause in
+   the cancelling inverters near threshold at vc = 0.85 V. The split of
+   issue 13 showed otherwise (Revision for dynamic range, above): Rf gives
+   90 % of the IM3, mostly as MNF's second-order term mixing the outputs'
+   even-order common mode, and INV3 to INV6 under 3 %. Its three attempts
+   on MNF's overdrive and the core's width reached 30.70, 30.81 and
+   32.91 dB on the schematic, none kept. With the new output buffer the
+   extracted core gives 29.44 dB (dr bench on d3654e6's tree: 434.6 uV,
+   12.89 mV per tone, -45.40 dBc at 0.633 mV and -37.89 dBc at 1 mV of
+   input). The rest of 10 dB needs the outputs' common mode held near 2
+   and 400 MHz, so that MNF's even term has nothing to mix with, and a
+   wider overdrive for MNF, which needs a rail with less drop for the f0
+   string at ss. Not fixed: the row stays open with this analysis.
 
 Q rail inner loop at fast transistors and slow passives
    At ff with wcs passives, 1.32 V and 27 C, the Q rail's inner loop keeps

@@ -1,12 +1,12 @@
-All figures in this section come from the review bench on commit 76ae0d6,
-the present sizing with INV3 and INV4 at 1.08 times their old width on their
-tails (``signoff sim signoff/pistune.toml review --corner CORNER --samples 0``
-for tt, ss and ff, the runs that ``make review`` makes, without the mismatch
-samples): the whole macro at 27 C, the core extracted from its layout and the
-other blocks as schematics, each corner trimmed first and swept at its own
-trimmed codes. The trim gives f0 code 23 and Q code 17 at tt, 51 and 27 at ss
-1.08 V, 6 and 11 at ff 1.32 V, the codes of the sign-off run. Nothing here
-was run with mismatch.
+All figures in this section come from the review bench on commit d3654e6,
+the present sizing with the output buffer of issue 13
+(``signoff sim signoff/pistune.toml review --corner CORNER --samples 0 --out
+build/review/CORNER`` for tt, ss and ff, the runs that ``make review`` makes,
+without the mismatch samples): the whole macro at 27 C, the core extracted
+from its layout and the other blocks as schematics, each corner trimmed first
+and swept at its own trimmed codes. The trim gives f0 code 23 and Q code 17 at
+tt, 50 and 26 at ss 1.08 V, 6 and 12 at ff 1.32 V. Nothing here was run with
+mismatch.
 
 f0 over the code range
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -24,55 +24,55 @@ of which R·C alone gives 1.49.
      - ff 1.32 V (MHz)
      - Spread ff/ss
    * - 0
-     - 145.40
-     - 107.15
-     - 182.66
+     - 145.42
+     - 107.21
+     - 182.84
      - 1.705
    * - 8
-     - 162.53
-     - 118.51
-     - 205.13
-     - 1.731
+     - 162.56
+     - 118.63
+     - 205.22
+     - 1.730
    * - 16
-     - 181.13
-     - 131.11
-     - 229.19
-     - 1.748
+     - 181.18
+     - 131.27
+     - 229.24
+     - 1.746
    * - 24
-     - 201.30
-     - 145.09
-     - 254.83
+     - 201.43
+     - 145.27
+     - 255.05
      - 1.756
    * - 32
-     - 222.69
-     - 160.35
-     - 281.48
-     - 1.755
+     - 223.12
+     - 160.52
+     - 282.40
+     - 1.759
    * - 40
-     - 244.69
-     - 176.63
-     - 308.14
-     - 1.745
+     - 245.95
+     - 176.80
+     - 310.86
+     - 1.758
    * - 48
-     - 266.97
-     - 193.94
-     - 334.27
-     - 1.724
+     - 270.05
+     - 194.24
+     - 340.57
+     - 1.753
    * - 56
-     - 289.05
-     - 212.16
-     - 359.24
-     - 1.693
+     - 295.55
+     - 213.02
+     - 371.54
+     - 1.744
    * - 63
-     - 307.72
-     - 228.62
-     - 379.64
-     - 1.661
+     - 319.00
+     - 230.64
+     - 399.52
+     - 1.732
 
 The range covers 200 MHz at every corner with the trimmed code 4 or more from
-either end (51 at ss leaves 12, 6 at ff leaves 6). The spread meets 1.75 at
-the ends of the range and at codes 8, 16 and 40, and misses it by up to 0.3 %
-(1.756) at codes 24 and 32, against 2.43 to 2.91 in the first cut.
+either end (50 at ss leaves 13, 6 at ff leaves 6). The spread meets 1.75 at
+the ends of the range and at codes 8, 16 and 56, and misses it by up to 0.5 %
+(1.759) at codes 24 to 48, against 2.43 to 2.91 in the first cut.
 
 Step from each listed code to the next (from 62 to 63 at code 63), and the
 ratio of the larger to the smaller of the ff and ss steps. The budget is 1.0
@@ -87,60 +87,58 @@ to 1.4 % at every code and corner and a ratio of at most 1.18.
      - ff (%)
      - Step ratio
    * - 0
-     - 1.422
-     - 1.268
-     - 1.494
-     - 1.18 (ff/ss)
+     - 1.423
+     - 1.275
+     - 1.487
+     - 1.17 (ff/ss)
    * - 8
      - 1.380
-     - 1.270
-     - 1.423
-     - 1.12 (ff/ss)
+     - 1.274
+     - 1.418
+     - 1.11 (ff/ss)
    * - 16
-     - 1.343
-     - 1.273
-     - 1.362
+     - 1.346
+     - 1.275
+     - 1.363
      - 1.07 (ff/ss)
    * - 24
-     - 1.309
-     - 1.277
-     - 1.300
-     - 1.02 (ff/ss)
+     - 1.318
+     - 1.276
+     - 1.319
+     - 1.03 (ff/ss)
    * - 32
-     - 1.221
-     - 1.233
-     - 1.186
-     - 1.04 (ss/ff)
+     - 1.249
+     - 1.230
+     - 1.236
+     - 1.00 (ff/ss)
    * - 40
-     - 1.135
-     - 1.178
-     - 1.073
-     - 1.10 (ss/ff)
+     - 1.195
+     - 1.186
+     - 1.171
+     - 1.01 (ss/ff)
    * - 48
-     - 1.042
-     - 1.151
-     - 0.957
-     - 1.20 (ss/ff)
+     - 1.152
+     - 1.169
+     - 1.117
+     - 1.05 (ss/ff)
    * - 56
-     - 0.940
-     - 1.098
-     - 0.837
-     - 1.31 (ss/ff)
+     - 1.112
+     - 1.149
+     - 1.064
+     - 1.08 (ss/ff)
    * - 63
-     - 0.852
-     - 1.042
-     - 0.744
-     - 1.40 (ss/ff)
+     - 1.076
+     - 1.130
+     - 1.016
+     - 1.11 (ss/ff)
 
-ss holds the 1.0 to 1.4 % band at every listed code. tt and ff leave it at
-both ends: the steps fall from 1.42 and 1.49 % at the low codes to 0.85 and
-0.74 % at the top, and the ratio reaches 1.18 at code 0 and 1.40 at code 63.
-At the low codes, where the feedback NMOS has the least overdrive, its
-threshold takes a larger share of each step than in R·C, and the string's
-shorter lowest segments (doc/failures.rst, Lowest f0 step at tt) were set at
-tt. The row f0_step is judged by the model bench at each corner's own
-temperature; at ff and 27 C the largest step, 1.494 % from code 0 to 1, is
-just inside the row's 1.5 % limit.
+Every step lies between 1.016 and 1.487 %, and the ratio is at most 1.17, so
+the ratio meets its budget at every listed code. The band of 1.0 to 1.4 % is
+held everywhere but at the low codes of tt (1.423 % at code 0) and ff (1.487
+and 1.418 % at codes 0 and 8), where the feedback NMOS has the least overdrive
+and its threshold takes a larger share of each step than in R·C. The row
+f0_step is judged by the model bench at each corner's own temperature against
+1.5 %.
 
 Signed 1/Q over the Q code range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -155,23 +153,25 @@ Signed 1/Q from the response at the trimmed f0 code:
      - Q code 16
      - Q code 31
    * - tt 1.2 V (f0 code 23)
-     - 0.3225
-     - 0.1098
-     - -0.0948
-   * - ss 1.08 V (f0 code 51)
-     - 0.2964
-     - 0.1786
-     - 0.0743
+     - 0.3317
+     - 0.1114
+     - -0.0939
+   * - ss 1.08 V (f0 code 50)
+     - 0.3017
+     - 0.1730
+     - 0.0649
    * - ff 1.32 V (f0 code 6)
-     - 0.2697
-     - 0.0277
-     - -0.2095
+     - 0.2717
+     - 0.0288
+     - -0.2090
 
-The low-Q end is above the budget's 0.19 at every corner (0.2697 at ff, where
-the first drawing gave 0.1829). The high-Q end reaches below 0.07 at tt and
-ff but only to 0.0743 at ss, where Q code 31 gives Q = 13.5: ss trims at Q
-code 27 and keeps four codes above it, but a die at ss whose mismatch raises
-1/Q by more than 0.026 would run out of codes before Q = 10.
+The low-Q end is above the budget's 0.19 at every corner (0.2717 at ff). The
+high-Q end reaches below 0.07 at every corner, 0.0649 at ss, where Q code 31
+gives Q = 15.4, but not the 0.05 of R35: ss trims at Q code 26 and keeps five
+codes above it, with 1/Q about 0.035 short of its end, so a die at ss whose
+mismatch raises 1/Q by more than that runs out of codes before Q = 10. The
+mean step near the trimmed codes, (0.1730 - 0.0649)/15 = 0.0072 at ss and
+(0.1114 + 0.0939)/15 = 0.0137 at tt, meets the 0.015 of R35.
 
 Ends of the f0 range
 ~~~~~~~~~~~~~~~~~~~~
@@ -190,34 +190,36 @@ trimmed code (budget 0.6):
      - Code 63, 1/Q
      - Coupling
    * - tt 1.2 V
-     - 145.40
-     - -0.0959
-     - 307.72
-     - 0.3870
-     - 0.629
+     - 145.42
+     - -0.0951
+     - 319.00
+     - 0.4204
+     - 0.632
    * - ss 1.08 V
-     - 107.15
-     - -0.4684
-     - 228.62
-     - 0.2193
-     - 0.898
+     - 107.21
+     - -0.4577
+     - 230.64
+     - 0.2315
+     - 0.882
    * - ff 1.32 V
-     - 182.66
-     - 0.0664
-     - 379.64
-     - 0.4334
-     - 0.455
+     - 182.84
+     - 0.0504
+     - 399.52
+     - 0.4813
+     - 0.477
 
 The coupling misses its budget at tt and ss, and with the trimmed Q code the
-lowest f0 codes have right-half-plane poles at tt and ss: a user who moves f0
-far down without moving Q gets an oscillator. The trim never goes there, since
-its f0 search runs at the low-Q end, but the model's f0 sweep at the trimmed Q
-code crosses those codes. The plan's formula,
-d(1/Q)/d(ln f0) = 2(1 + Ct/Co)/u - 1/Q, gives 0.58 at tt from the design
-point below (0.63 measured) and 0.76 at ss (0.90 measured): the coupling is
+lowest f0 codes have right-half-plane poles at tt and ss (R32): a user who
+moves f0 far down without moving Q gets an oscillator. The trim never goes
+there, since its f0 search runs at the low-Q end, but the model's f0 sweep at
+the trimmed Q code crosses those codes. The plan's formula,
+d(1/Q)/d(ln f0) = 2(1 + Ct/Co)/u - 1/Q, gives 0.57 at tt from the design
+point below (0.63 measured) and 0.75 at ss (0.88 measured): the coupling is
 high because u came out at 5.0 instead of the plan's 7, with Co at 3.4 pF
 instead of 2.5 pF, the device and wiring capacitance of INV3 to INV6 on the
-outputs adding to the 0.73 pF of MIM.
+outputs adding to the 0.73 pF of MIM. Attempt 3 of the revision for dynamic
+range (doc/failures.rst) would have raised u by widening the whole core, but
+was not kept.
 
 Design point
 ~~~~~~~~~~~~
@@ -236,52 +238,52 @@ trimmed codes is that of the trim: 10.43 at tt, 9.94 at ss and 9.48 at ff.
      - ff 1.32 V
    * - gm1, INV1 (mS)
      - 21.023
-     - 16.695
-     - 25.586
+     - 16.706
+     - 25.518
    * - gds1, INV1 (mS)
      - 0.964
-     - 0.717
-     - 1.222
+     - 0.718
+     - 1.217
    * - gm4, INV3 or INV4 (mS)
      - 4.164
-     - 3.616
+     - 3.615
      - 4.728
    * - gds4 (mS)
      - 0.116
      - 0.093
-     - 0.141
+     - 0.140
    * - gm5, INV5 NMOS (mS)
      - 0.778
-     - 0.683
-     - 0.870
+     - 0.684
+     - 0.865
    * - gm5, INV5 PMOS (mS)
      - 1.197
-     - 0.470
-     - 1.760
+     - 0.498
+     - 1.698
    * - gf, MNF, MPF and the floor resistor (mS)
      - 0.593
-     - 0.824
-     - 0.460
+     - 0.804
+     - 0.463
    * - go at the output node (mS)
      - -1.066
-     - -1.623
-     - -0.682
+     - -1.592
+     - -0.754
    * - Co (pF)
-     - 3.366
-     - 3.358
-     - 3.340
+     - 3.359
+     - 3.365
+     - 3.334
    * - Ct (pF)
-     - 2.278
-     - 2.359
-     - 2.218
+     - 2.269
+     - 2.325
+     - 2.217
    * - u = gm1/(ω0·Co)
-     - 5.00
-     - 3.94
-     - 6.12
+     - 5.01
+     - 3.97
+     - 6.11
    * - Q0, without INV3 and INV4
-     - 0.944
-     - 1.072
-     - 0.832
+     - 0.941
+     - 1.067
+     - 0.841
    * - Q/Q0 at the trimmed Q
      - 11.0
      - 9.3
