@@ -417,10 +417,13 @@ At the codes that the extracted core trims to at tt (f0 code 23, Q code 17,
 commit 486fede), the schematic core gives f0 = 211.50 MHz and Q = 17.7
 against 198.69 MHz and 10.43 extracted (``pistune.trim.characterize`` on both
 netlists, tt, 27 C), so the wiring adds about 13 % to the node capacitance
-and lowers u. The in-band noise of the dr bench at tt is 453.1 uV rms on the
-extracted core (sign-off run of 486fede); the schematic's, 455.6 uV rms
-(trimmed on the schematic), was measured before the tails (tree of 9a5f822)
-and not again.
+and lowers u. With the output buffer of issue 13 the dr bench at tt gives
+28.71 dB on the schematic core, trimmed on it to codes 19 and 12 (463.8 uV
+rms of noise, 12.64 mV rms per tone; ``signoff sim signoff/pistune.toml dr
+--corner tt --schematic`` on d3654e6), against 29.44 dB on the extracted
+core (434.6 uV, 12.89 mV per tone, the same bench without ``--schematic``).
+The noise falls by 6.3 %, as kT/C predicts for 13 % more node capacitance
+(a factor of 0.94).
 
 Crossings
 ---------

@@ -467,8 +467,9 @@ The IM3 came from Rf, not from the cancelling network
 Attempt 1: MNF narrowed to 8 um in two fingers
    A narrower MNF needs more overdrive for the same Rf. The schematic gives
    30.70 dB at tt (462.4 uV rms of noise, 15.86 mV rms per tone) against
-   29.44 dB for the extracted core unchanged (434.6 uV, 12.89 mV, scratch
-   dr run of d3654e6's tree). The split of this point (15.85 mV per tone)
+   28.71 dB for the schematic core unchanged (463.8 uV, 12.64 mV, codes 19
+   and 12; ``signoff sim signoff/pistune.toml dr --corner tt --schematic``
+   on d3654e6) and 29.44 dB for the extracted core. The split of this point (15.85 mV per tone)
    still gives Rf 75 % (-40.2 dBc), with INV3 and INV4 now 13.5 %
    (-43.0 dBc). The trims land at f0 codes 32, 60 and 15 and Q codes 12,
    14 and 8 at tt, ss and ff: code 60 at ss breaks the rule of four codes
