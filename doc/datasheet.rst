@@ -52,7 +52,7 @@ same pins.
 Results
 -------
 
-From ``.ci/run`` on a clean clone of commit dfc019d, with the core extracted
+From ``.ci/run`` on a clean clone of commit 400a7ec, with the core extracted
 from its layout and the other blocks as schematics; every figure is from the
 transistors but the model's error, which compares the compiled Verilog-A
 model with them. Each row holds at every corner named, tt at 1.2 V and 27 C,
@@ -69,71 +69,71 @@ dynamic range is the one row missed, analysed in ``doc/failures.rst``.
      - Status
    * - f0 after trim, tt / ss / ff at 27 C
      - 197 to 203 MHz
-     - 198.69 / 200.68 / 199.37 MHz at f0 codes 23 / 51 / 6
+     - 198.80 / 198.81 / 199.48 MHz at f0 codes 23 / 50 / 6
      - met
    * - f0 after trim, 8 mismatch dies at tt
      - 197 to 203 MHz
-     - 198.71 to 200.58 MHz
+     - 198.82 to 200.71 MHz
      - met
    * - Q after trim, tt / ss / ff
      - 8 to 12
-     - 10.43 / 9.94 / 9.48 at Q codes 17 / 27 / 11
+     - 10.26 / 10.12 / 10.96 at Q codes 17 / 26 / 12
      - met
    * - Q after trim, 8 mismatch dies
      - 8 to 12
-     - 9.61 to 10.22
+     - 9.46 to 10.07
      - met
    * - Q at 0 and 70 C with the 27 C codes
      - 5 to 30
-     - 7.58 to 11.65
+     - 8.45 to 13.16
      - met
    * - ringing fall after a step, 0 and 70 C
      - at least 20 dB
-     - 53.4 to 57.5 dB
+     - 51.5 to 57.4 dB
      - met
    * - Q at -40 and 85 C (stretch)
      - 5 to 30
-     - 7.00 to 14.92
+     - 7.72 to 19.03
      - met
    * - largest f0 step, tt / ss / ff
      - at most 1.5 %
-     - 1.422 / 1.348 / 1.379 %
+     - 1.423 / 1.352 / 1.375 %
      - met
    * - smallest f0 step (monotonic)
      - at least 0
-     - 0.853 / 1.147 / 0.717 %
+     - 1.076 / 1.215 / 0.943 %
      - met
    * - model f0 error over the f0 codes
      - at most 3 %
-     - 0.055 / 0.064 / 0.098 %
+     - 0.076 / 0.13 / 0.053 %
      - met
    * - dynamic range at tt
      - at least 40 dB
-     - 29.54 dB (noise 453 uV rms, 13.6 mV rms per tone at -40 dBc)
+     - 29.44 dB (noise 434.6 uV rms, 12.89 mV rms per tone at -40 dBc)
      - missed
    * - power at tt
      - at most 7.5 mW
-     - 4.189 mW
+     - 4.43 mW
      - met
    * - selectivity, tt / ss / ff and 4 dies
      - at least 20 dB
-     - 24.06 / 23.35 / 23.54 dB, dies 23.45 to 24.05 dB
+     - 22.82 / 23.23 / 23.35 dB, dies 22.11 to 22.61 dB
      - met
    * - lowest loop phase margin
      - at least 45 deg
-     - 55.9 to 57.8 deg
+     - 58.5 to 60.3 deg
      - met
    * - start-up of the reference and rails
      - at most 10 us
-     - 1.316 to 1.867 us
+     - 1.314 to 1.879 us
      - met
    * - start-up of the core, 0 and 70 C
      - at most 10 us
-     - 1.672 to 2.230 us
+     - 1.672 to 2.229 us
      - met
    * - f0 drift 0 to 70 C (stretch)
      - at most 12 %
-     - -1.78 to 0.84 %
+     - -1.77 to 0.84 %
      - met
 
 Linearity and operating point
@@ -344,7 +344,7 @@ fits the coefficients by least squares (ln f0 over the f0 sweep, 1/Q over
 both sweeps at once), simulates the compiled model over the same f0 sweep and
 prints the largest f0 error.
 
-.. list-table:: Model coefficients fitted in CI of dfc019d
+.. list-table:: Model coefficients fitted in CI of 400a7ec
    :header-rows: 1
 
    * - Corner
@@ -354,23 +354,23 @@ prints the largest f0 error.
      - A
      - f0 error
    * - tt
-     - 19.2147, 0.3862, -0.0451, -0.0116
-     - 0.1839, -0.2108, -0.0041
-     - 0.2427, -0.0189
-     - 22.90
-     - 0.055 %
+     - 19.2163, 0.3941, -0.0290, -0.0015
+     - 0.1882, -0.2144, 0.0001
+     - 0.2582, -0.0042
+     - 21.85
+     - 0.076 %
    * - ss
-     - 18.8684, 0.4106, -0.0152, -0.0077
-     - -0.0779, -0.1127, 0.0050
-     - 0.4042, -0.0295
-     - 21.51
-     - 0.064 %
+     - 18.8689, 0.4107, -0.0141, -0.0043
+     - -0.0738, -0.1172, 0.0075
+     - 0.4020, -0.0264
+     - 22.56
+     - 0.13 %
    * - ff
-     - 19.3977, 0.3464, -0.0548, -0.0078
-     - 0.2075, -0.2334, -0.0086
-     - 0.1571, -0.0071
-     - 17.92
-     - 0.098 %
+     - 19.4041, 0.3659, -0.0343, -0.0015
+     - 0.2253, -0.2346, -0.0065
+     - 0.1826, -0.0019
+     - 18.80
+     - 0.053 %
 
 Curves
 ------
@@ -399,8 +399,8 @@ schematics.
 
    Output lines with two tones of 1 mV input at 199 and 201 MHz at tt, from
    the dr bench, fitted at the odd MHz over one period of the 2 MHz
-   spacing. This level gives IM3 of -37.4 dBc, the nearer of the bench's two
-   levels to -40 dBc.
+   spacing. This level gives IM3 of -37.89 dBc, the nearer of the bench's
+   two levels to -40 dBc (the other, 0.633 mV, gives -45.40 dBc).
 
 .. figure:: biquad_layout.png
 

@@ -11,7 +11,9 @@ plan that put INV1 to INV4 on a core rail, and R28 to R37 from the review
 of the revision for dynamic range and of the CI time. Figures quoted here come from the
 sign-off benches on the whole macro, with the core extracted from its layout
 and the other blocks as schematics, unless a row says otherwise; the runs are
-named in the README and in the review sweep below.
+named in the README and in the review sweep below. Each row quotes the run
+that covered it when it was closed; the present figures of every row of the
+specification are those of the README (CI of 400a7ec).
 
 Findings
 --------
@@ -429,52 +431,56 @@ Crossings
 ---------
 
 The rail and startup benches were run once outside CI at the crossings of the
-specification's ranges (``make crossings``, ``runs/crossings.toml``) with the
-core extracted from its layout. Each startup run trims at 27 C first and then
-ramps the supply at the crossing's own temperature with those codes. The
-margins below are over the loops of both rails and the buffer, from the rail
-bench on the present sizing (commit 486fede, ``signoff sim runs/crossings.toml
-rail --corner NAME``); the Q DAC's comparator loops kept 71.4 to 127.4
-degrees wherever they crossed unity in the runs of the tree after 7ef6179.
-Where the low-Q level's pass device is in triode (ss transistors at 1.08 V,
-at -40 and 27 C, and ff at 1.08 V and 85 C, where the loop gain peaks at
-0.28) that loop never crosses unity. Slow and cold is the ss corner of CI, so
-its start-up comes from the sign-off run of 486fede. The other five start-up
-runs are from commit 76ae0d6, the same sizing (``signoff sim runs/crossings.toml
-startup --corner NAME --samples 0``); the codes they trim to at 27 C are
-given beside them.
+specification's ranges (``make crossings``, ``runs/crossings.toml``) on commit
+d3654e6, the sizing of issue 13 with its output buffer, with the core
+extracted from its layout. Each startup run trims at 27 C first and then ramps
+the supply at the crossing's own temperature with those codes; the codes are
+given beside the core's settling. The margins are the lowest over the loops
+of both rails, the buffer and the Q DAC's level loops, at Q codes 0 and 31,
+from the rail bench (``signoff sim runs/crossings.toml rail --corner NAME``);
+the loops are co and ci, the core rail's outer and inner, qo and qi, the Q
+rail's, bo, the buffer's shunt loop, and da and db, the Q DAC's. The rail
+bench also prints the least headroom of the devices hung from vdd at 27 C
+(R34), which is the same at every crossing that shares a process and supply.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Lowest loop margin (486fede)
+     - Lowest loop margin
      - Rails settled
      - Core settled
    * - ss, wcs passives, 1.08 V, -40 C
-     - 57.8 deg (buffer loop)
-     - 1.867 us (486fede)
-     - 2.308 us (486fede, codes 51, 27)
+     - 58.5 deg (bo)
+     - 1.879 us
+     - 2.305 us (codes 50, 26)
    * - ff, bcs passives, 1.08 V, 85 C
-     - 55.2 deg (Q rail outer loop)
+     - 55.2 deg (qo, Q code 0)
      - 1.177 us
      - 1.686 us (codes 16, 13)
    * - ss transistors, bcs passives, 1.08 V, 27 C
-     - 57.0 deg (buffer loop)
-     - 1.386 us
-     - 1.821 us (codes 37, 2)
+     - 58.9 deg (qi, Q code 31)
+     - 1.421 us
+     - 1.821 us (codes 37, 3)
    * - ff transistors, wcs passives, 1.32 V, 27 C
-     - 45.7 deg (Q rail inner loop at Q code 0)
-     - 1.317 us
+     - 45.7 deg (qi, Q code 0)
+     - 1.322 us
      - 1.942 us (codes 19, 19)
    * - sf, 1.2 V, 27 C
-     - 57.2 deg
-     - 1.233 us
-     - 1.624 us (codes 27, 17)
+     - 59.2 deg (bo)
+     - 1.239 us
+     - 1.622 us (codes 26, 17)
    * - fs, 1.2 V, 27 C
-     - 57.3 deg
-     - 1.765 us
+     - 59.5 deg (bo)
+     - 1.742 us
      - 2.492 us (codes 21, 17)
+
+The least headroom at 27 C is -446.6 mV at ss 1.08 V with wcs passives,
+-479.5 mV with bcs passives, -393.0 mV at ff 1.08 V, -174.9 mV at sf and
+-199.1 mV at fs, each in the Q DAC's level pass device or the Q rail's pass
+device, and +76.1 mV at ff 1.32 V (the Q rail's pass device). With the
+buffer of issue 13 its loop keeps 58.5 to 61.8 degrees at the crossings,
+against 57.0 to 57.8 before (commit 486fede).
 
 Before the tails of INV3 and INV4 the start-up at slow and cold never settled:
 the core locked into a full-swing limit cycle that a 1 V kick also started
@@ -482,8 +488,8 @@ the core locked into a full-swing limit cycle that a 1 V kick also started
 1 V kicks at slow and cold decay. With ss transistors and bcs passives the
 first drawing of the tails, 1.2 times as wide, left the trim short of Q at
 the low-Q end (Q = 18.4 at Q code 0); the present sizing trims there at
-f0 code 37 and Q code 2 (start-up run above, and a scratch kick deck on
-486fede's extracted core, which then rang down from a 1 V kick). With fast transistors and slow
+f0 code 37 and Q code 3 (start-up run above; Q code 2 on 486fede, whose
+extracted core rang down from a 1 V kick in a scratch kick deck). With fast transistors and slow
 passives the inner loop of the Q rail keeps 45.7 degrees at Q code 0, which
 meets the 45 degree row but not the 55 degree budget of the plan; the low-Q
 end asks vq for about 1.14 V.

@@ -441,7 +441,9 @@ were dr runs of the schematic core with the new output buffer, each with its
 own trim at tt (``signoff sim signoff/pistune.toml dr --corner tt
 --schematic``) and the trims at ss and ff for the code margins, on scratch
 trees of 9d5140f that were not kept. On that tree the unchanged schematic core
-trims about 4 f0 codes lower than the extracted one at tt.
+trims about 4 f0 codes lower than the extracted one at tt. The overdrive, vq,
+u and Q0 beside each come from the benches ``core_point`` and ``review`` at
+tt on the same trees (``--schematic``), and Q from their trims.
 
 The IM3 came from Rf, not from the cancelling network
    The plan put the IM3 in INV3 to INV6, near threshold at vc = 0.852 V. The
@@ -469,15 +471,18 @@ Attempt 1: MNF narrowed to 8 um in two fingers
    30.70 dB at tt (462.4 uV rms of noise, 15.86 mV rms per tone) against
    28.71 dB for the schematic core unchanged (463.8 uV, 12.64 mV, codes 19
    and 12; ``signoff sim signoff/pistune.toml dr --corner tt --schematic``
-   on d3654e6) and 29.44 dB for the extracted core. The split of this point (15.85 mV per tone)
-   still gives Rf 75 % (-40.2 dBc), with INV3 and INV4 now 13.5 %
-   (-43.0 dBc). The trims land at f0 codes 32, 60 and 15 and Q codes 12,
+   on d3654e6) and 29.44 dB for the extracted core. MNF's overdrive rises
+   from 0.128 to 0.177 V on the schematic at tt, with vq at 1.011 V in both
+   and Q/Q0 at 11.5 against 11.6 (Q 9.73 over Q0 0.846, against 9.97 over
+   0.861). The split of this point (15.85 mV per tone) still gives Rf
+   75 % (-40.2 dBc), with INV3 and INV4 now 13.5 % (-43.0 dBc). The trims land at f0 codes 32, 60 and 15 and Q codes 12,
    14 and 8 at tt, ss and ff: code 60 at ss breaks the rule of four codes
    from either end. Not kept.
 
 Attempt 2: MNF at 9 um in two fingers
    30.81 dB at tt (451.9 uV, 15.69 mV per tone; -40.06 dBc at 1 mV of input
    and -34.76 dBc at 1.405 mV), codes 28, 54 and 11 (Q codes 12, 13, 8).
+   MNF at 0.163 V of overdrive, vq 1.011 V, Q/Q0 11.0 (9.38 over 0.853).
    The extracted core trims about 4 codes higher, near 58 at ss, which
    leaves one code for mismatch, and the rail bench shows that the f0
    string's source at the top code already lacks 14 mV of saturation at ss
@@ -487,7 +492,9 @@ Attempt 3: attempt 1 with the whole core 1.5 times wider
    INV1 to INV6, the neutralization, MPF, Co, Cd and the core rail's pass
    device at 1.5 times, RF0 at two thirds, to lower the noise: 32.91 dB at
    tt (377.2 uV, 16.68 mV per tone) at 5.709 mW, with codes 32, 60 and 15
-   (Q codes 12, 15, 9). The code at ss breaks the margin as in attempt 1,
+   (Q codes 12, 15, 9); MNF at 0.178 V, vq 1.011 V, Q/Q0 11.1 (9.26 over
+   0.833), u 5.68 against 5.58 and a coupling of 0.588 against 0.565, both
+   on the schematic. The code at ss breaks the margin as in attempt 1,
    and the core would have to be redrawn; at 7 dB short it does not close
    the row. Not kept.
 
@@ -511,12 +518,17 @@ Output buffer at -43 dBc alone
    compensation capacitor in place of 1.2 pF, which keeps more of the shunt
    loop's gain at 200 MHz: -61.70 / -60.11 / -61.79 dBc at tt / ss / ff, gain
    -0.34 / -0.48 / -0.29 dB, the loop at 59.4 / 58.6 / 60.3 degrees, for
-   0.23 mW (``buffer_tones``, and the rail bench, at each corner).
+   0.24 mW (``buffer_tones``, and the rail bench, at each corner). The
+   price is a flatter response: on its own the buffer now goes from
+   -0.33 dB at 200 MHz to +0.69 dB at 400 MHz, where the old one fell to
+   -3.2 dB (an AC run of the buffer alone into the mixer load, tt), so the
+   selectivity of the whole macro at tt fell from 24.06 to 22.82 dB, still
+   above its 20 dB row (CI of 400a7ec).
 
 Open failures
 -------------
 
-The figures below come from ``.ci/run`` on a clean clone of commit 9a5f822,
+The figures below come from ``.ci/run`` on a clean clone of commit 400a7ec,
 with the core extracted from its layout and the other blocks as schematics,
 unless a run is named.
 
@@ -534,16 +546,15 @@ Dynamic range of 30 dB
    even-order common mode, and INV3 to INV6 under 3 %. Its three attempts
    on MNF's overdrive and the core's width reached 30.70, 30.81 and
    32.91 dB on the schematic, none kept. With the new output buffer the
-   extracted core gives 29.44 dB (dr bench on d3654e6's tree: 434.6 uV,
-   12.89 mV per tone, -45.40 dBc at 0.633 mV and -37.89 dBc at 1 mV of
-   input). The rest of 10 dB needs the outputs' common mode held near 2
+   extracted core gives 29.44 dB: 434.6 uV rms, 12.89 mV per tone,
+   -45.40 dBc at 0.633 mV and -37.89 dBc at 1 mV of input. The rest of 10 dB needs the outputs' common mode held near 2
    and 400 MHz, so that MNF's even term has nothing to mix with, and a
    wider overdrive for MNF, which needs a rail with less drop for the f0
    string at ss. Not fixed: the row stays open with this analysis.
 
 Q rail inner loop at fast transistors and slow passives
    At ff with wcs passives, 1.32 V and 27 C, the Q rail's inner loop keeps
-   45.8 degrees at Q code 0, inside the 45 degree row but under the 55
+   45.7 degrees at Q code 0 (crossing run of d3654e6), inside the 45 degree row but under the 55
    degree budget, since the low-Q end of the wider Q window asks vq for
    about 1.14 V. Not fixed.
 

@@ -227,7 +227,8 @@ Design point
 From the operating point of the whole macro at the trimmed codes, each figure
 summed over one half of the core. Co and Ct come from the shift of f0 when
 100 fF is added at the outputs or at the inputs of INV1 and INV2. Q at the
-trimmed codes is that of the trim: 10.43 at tt, 9.94 at ss and 9.48 at ff.
+trimmed codes is that of the trim: 10.26 at tt, 10.12 at ss and 10.96 at ff
+(CI of 400a7ec, the same codes).
 
 .. list-table::
    :header-rows: 1
@@ -285,17 +286,19 @@ trimmed codes is that of the trim: 10.43 at tt, 9.94 at ss and 9.48 at ff.
      - 1.067
      - 0.841
    * - Q/Q0 at the trimmed Q
-     - 11.0
-     - 9.3
-     - 11.4
+     - 10.9
+     - 9.5
+     - 13.0
 
 go is the conductance at the output node alone, gds1 + gds4 + gds5 + gm5 - gm4;
 it is negative because the rest of the damping comes through Rf and Ct, in the
 term 2(1 + Ct/Co)/u above. The cancellation ratio Q/Q0 misses its budget of 10
-at tt (11.0) and ff (11.4): INV3 and INV4 cancel about 90 % of the damping, so
-a 10 % rise of their conductance removes the rest. Under a large swing the
+at tt (10.9) and ff (13.0): INV3 and INV4 cancel about 90 % of the damping, so
+a 10 % rise of their conductance removes the rest. At ff the trim lands at a
+Q of 10.96, the upper half of a Q code's step there. Under a large swing the
 tails of INV3 and INV4 hold their current, so a kick no longer locks the
-core (doc/failures.rst, Limit cycle at ss, -40 C), but the ratio still
-multiplies the IM3 of the cancelling inverters in the dynamic range. INV5's
-PMOS carries 0.470 mS at ss, against 1.197 at tt, since vq there is close to
-its threshold.
+core (doc/failures.rst, Limit cycle at ss, -40 C). The IM3 split of the
+datasheet gives INV3 to INV6 less than 3 % of the IM3 at tt and Rf 90 %.
+INV5's PMOS carries 0.498 mS
+at ss, against 1.197 at tt, since vq there is close to its threshold (0.097 V
+of overdrive, ``make point``).

@@ -21,28 +21,30 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `.ci/run` on a clean clone of commit dfc019d with HOME empty (8 cores, 27.7 minutes in all), with the core extracted from its layout and the other blocks as schematics. Every row was met but dr, missed and listed in `signoff/pending`, so `signoff/pistune.toml` ends SIGNOFF OPEN; both planted circuit faults were caught. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
+From `.ci/run` on a clean clone of commit 400a7ec with HOME empty (8 cores, 19.2 minutes in all), with the core extracted from its layout and the other blocks as schematics. Every row was met but dr, missed and listed in `signoff/pending`, so `signoff/pistune.toml` ends SIGNOFF OPEN; both planted circuit faults were caught. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
-| f0 after trim, tt / ss / ff at 27 C | 197 to 203 MHz | 198.69 / 200.68 / 199.37 MHz at codes 23 / 51 / 6 | met |
-| f0 with mismatch, 8 dies | 197 to 203 MHz | 198.71 to 200.58 MHz | met |
-| Q after trim, tt / ss / ff | 8 to 12 | 10.43 / 9.94 / 9.48 at Q codes 17 / 27 / 11 | met |
-| Q with mismatch, 8 dies | 8 to 12 | 9.61 to 10.22 | met |
-| Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 11.65 / 9.02, ss 10.41 / 9.72, ff 11.04 / 7.58 | met |
-| ringing fall at 0 and 70 C, 20 to 70 ns against 150 to 200 ns | at least 20 dB | 53.4 to 57.5 dB | met |
-| Q at -40 and 85 C (stretch) | 5 to 30 | 7.00 to 14.92 | met |
-| selectivity, tt / ss / ff and 4 dies | at least 20 dB | 24.06 / 23.35 / 23.54, dies 23.45 to 24.05 dB | met |
-| power at tt | at most 7.5 mW | 4.189 mW | met |
-| loop phase margin, tt / ss / ff | at least 45 deg | 57.3 / 57.8 / 55.9 deg | met |
-| start-up of reference and rails, tt / ss / ff | at most 10 us | 1.371 / 1.867 / 1.316 us | met |
-| start-up of the core, 0 and 70 C | at most 10 us | 1.672 to 2.230 us | met |
-| largest and smallest f0 step | at most 1.5 %, at least 0 | 1.422 / 1.348 / 1.379 % largest, 0.853 / 1.147 / 0.717 % smallest at tt / ss / ff | met |
-| dynamic range at tt | at least 40 dB | 29.54 dB (noise 453 uV, 13.6 mV per tone) | missed |
-| model f0 error over the f0 codes, tt / ss / ff | at most 3 % | 0.055 / 0.064 / 0.098 % | met |
-| f0 drift 0 to 70 C (stretch) | at most 12 % | -1.78 to 0.84 % | met |
+| f0 after trim, tt / ss / ff at 27 C | 197 to 203 MHz | 198.80 / 198.81 / 199.48 MHz at codes 23 / 50 / 6 | met |
+| f0 with mismatch, 8 dies | 197 to 203 MHz | 198.82 to 200.71 MHz | met |
+| Q after trim, tt / ss / ff | 8 to 12 | 10.26 / 10.12 / 10.96 at Q codes 17 / 26 / 12 | met |
+| Q with mismatch, 8 dies | 8 to 12 | 9.46 to 10.07 | met |
+| Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 11.46 / 8.88, ss 10.68 / 9.80, ff 13.16 / 8.45 | met |
+| ringing fall at 0 and 70 C, 20 to 70 ns against 150 to 200 ns | at least 20 dB | 51.5 to 57.4 dB | met |
+| Q at -40 and 85 C (stretch) | 5 to 30 | 7.72 to 19.03 | met |
+| selectivity, tt / ss / ff and 4 dies | at least 20 dB | 22.82 / 23.23 / 23.35, dies 22.11 to 22.61 dB | met |
+| power at tt | at most 7.5 mW | 4.43 mW | met |
+| loop phase margin, tt / ss / ff | at least 45 deg | 59.4 / 58.5 / 60.3 deg | met |
+| start-up of reference and rails, tt / ss / ff | at most 10 us | 1.371 / 1.879 / 1.314 us | met |
+| start-up of the core, 0 and 70 C | at most 10 us | 1.672 to 2.229 us | met |
+| largest and smallest f0 step | at most 1.5 %, at least 0 | 1.423 / 1.352 / 1.375 % largest, 1.076 / 1.215 / 0.943 % smallest at tt / ss / ff | met |
+| dynamic range at tt | at least 40 dB | 29.44 dB (noise 434.6 uV, 12.89 mV per tone) | missed |
+| model f0 error over the f0 codes, tt / ss / ff | at most 3 % | 0.076 / 0.13 / 0.053 % | met |
+| f0 drift 0 to 70 C (stretch) | at most 12 % | -1.77 to 0.84 % | met |
 
 The start-up at ss is at 1.08 V and -40 C with the 27 C codes, where the core used to lock into a limit cycle; the cross pair's tails fixed it (doc/failures.rst). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 126 um core and catches the planted layout fault, and its trim bench meets the f0 row on the extracted core alone, with the other blocks' schematics around it.
+
+The dynamic range is 10.6 dB short. The IM3 split by device role (`make split`, datasheet) puts 90 % of the IM3 in Rf, mostly its feedback NMOS mixing the outputs' even-order common mode, not in the cancelling inverters that the plan blamed; three attempts on that NMOS and on the core's width reached 32.9 dB at best on the schematic and were not kept (`doc/failures.rst`, Revision for dynamic range). Against the previous CI (dfc019d) the output buffer of issue 13 takes 0.24 mW more and lifts its own IM3 from -43.1 to -61.7 dBc at 50 mV per tone, and its flatter response to 400 MHz lowers the selectivity at tt from 24.06 to 22.82 dB.
 
 ### CI time
 
@@ -66,6 +68,8 @@ Wall time of the whole `.ci/run` on a clean clone with HOME empty, on an otherwi
 The rail bench is unchanged: each of its 30 AC analyses solves the operating point of the whole macro again by gmin stepping.
 
 With the Verilog-A model fitted in the model bench and the planted fault of reversed f0 code bits (commit dfc019d, clean clone, HOME empty), the whole `.ci/run` takes 27.7 minutes and the benches 160.5 CPU minutes by the same count: model 20.6 (longest 7.8 minutes at ss, where most Q codes' operating points need gmin stepping; the bench runs three testers at once, so its span understates its CPU time), the fault's model runs 19.8 (longest 9.3), the rail fault 12.3, and the rest as above within the load of a fuller machine. The fault stage runs after the rows, so the slowest fault run adds its whole span to the wall time.
+
+On commit 400a7ec (the output buffer of issue 13, clean clone, HOME empty, idle machine) the whole `.ci/run` took 19.2 minutes and the benches 122.7 CPU minutes by the same count: startup 26.5, model 17.6 (longest 6.5), tones 14.7, drift 14.3, the fault's model runs 11.5, the rail fault 10.1, rail 9.3, trim 8.4, dr 6.8, biquad trim 1.8 and power 1.7.
 
 ## Use
 
