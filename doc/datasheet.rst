@@ -282,7 +282,7 @@ differential offset (same bench), the conductance G and its rise:
      - 20.67
 
 The susceptance moves from 0.0513 to 0.0464 mS at tt and 0.0625 to 0.0434
-mS at ss over the same offsets. The output buffer alone (bench
+mS at ss over the same offsets. The output buffer's schematic alone (bench
 ``buffer_tones``, 50 mV rms per tone at the output) gives -61.70 dBc at tt,
 -60.11 at ss and -61.79 at ff, with a gain of -0.34, -0.48 and -0.29 dB.
 

@@ -323,7 +323,9 @@ Findings
        printed.
      - dr bench: the first level is 1 mV, the next the slope-2 prediction
        of -40 dBc times or over 1.4, at most four levels, and both
-       bracketing levels' IM3 are printed. Met (CI of the README).
+       bracketing levels' IM3 are printed. Met: in CI of 400a7ec (extracted
+       core, tt) 0.633 mV of input gives -45.40 dBc and 1 mV -37.89 dBc,
+       and -40 dBc lies between them at 12.89 mV rms per tone.
    * - R30
      - ``signoff/biquad.toml`` left its f0 row open, since its trim bench
        listed all six blocks and five have no layout.
@@ -349,6 +351,8 @@ Findings
        8-core machine), every row as before. With the fitted model and its
        planted fault added, 27.7 minutes (CI of dfc019d), under the aim but
        with little margin; the model bench at ss and its fault run set it.
+       CI of 400a7ec, with the revised output buffer: 19.2 minutes and
+       122.7 CPU minutes on an idle machine.
    * - R32
      - With the trimmed Q code, f0 code 0 has right-half-plane poles at tt
        (1/Q -0.096) and ss (-0.468), and the Q-f0 coupling is 0.898 at ss
@@ -357,10 +361,12 @@ Findings
      - Coupling budget 0.6 kept, the revised core's u and losses chosen with
        it, no right-half-plane pole from f0 code 0 to 63 at the trimmed Q
        code at any corner.
-     - Review sweep at tt, ss and ff on the final sizing (d3654e6): coupling
-       0.632 / 0.882 / 0.477, 1/Q at f0 code 0 -0.0951 at tt and -0.4577 at
-       ss. Open, in the review_sweep row of ``signoff/pending``: the core
-       whose u would meet it (attempt 3) was not kept.
+     - Review sweep at tt, ss and ff on the final sizing (d3654e6, extracted
+       core): coupling 0.632 / 0.882 / 0.477, 1/Q at f0 code 0 -0.0951 at tt
+       and -0.4577 at ss. Open, in the review_sweep row of
+       ``signoff/pending``: no attempt moved u (5.68 for the core 1.5 times
+       wider against 5.58, review bench on the schematic), so the coupling
+       stayed.
    * - R33
      - Raising vc alone reaches its ceiling near 0.95 V at about 33 dB of
        dynamic range; 50 mV per tone would need vc above the 1.08 V supply
@@ -379,7 +385,9 @@ Findings
      - Every device hung from vdd keeps 50 mV beyond saturation at ss
        1.08 V, 27 C, printed by the rail bench.
      - The rail bench prints ``headroom_mv``, the least vds beyond vdsat at
-       27 C, f0 code 63 and Q codes 0 and 31: -446.6 mV at ss (the Q DAC's
+       27 C, f0 code 63 and Q codes 0 and 31 (schematic blocks; ``signoff
+       sim signoff/pistune.toml rail --corner ss`` on d3654e6, and the
+       crossing runs below): -446.6 mV at ss (the Q DAC's
        level pass device at Q code 0), with the core rail's pass device at
        -18 to -23 mV, the f0 string's source at -14 mV and the replica feed
        at +22 mV. Open: vc was not raised; the review_sweep row lists it.
@@ -389,9 +397,11 @@ Findings
      - serious
      - The high-Q end reaches 1/Q of at most 0.05 at ss, with steps of at
        most 0.015 near the trimmed codes.
-     - Review sweep at ss: high-Q end 0.0649 (d3654e6), steps near the
-       trimmed codes about 0.007 at ss and 0.014 at tt; rows q and
-       q_mismatch met. Open for the 0.05.
+     - Review sweep at ss (d3654e6, extracted core): high-Q end 0.0649,
+       steps near the trimmed codes about 0.007 at ss and 0.014 at tt; rows
+       q and q_mismatch met (CI of 400a7ec). Open for the 0.05: in ``make
+       records`` on d3654e6 two of 8 mismatch samples at ss trim to the top
+       Q code with Q 9.00 and 9.49.
    * - R36
      - One channel length for INV3 to INV6 fails either way: 0.5 um gave a
        limit cycle before the tails, 1 um adds about 3 pF a side and a
@@ -399,15 +409,19 @@ Findings
      - serious
      - Rule dropped. The tails, the self-shorted pair's length and ratio and
        the Q DAC's vq range shape the total cubic term.
-     - Step kicks at 0 C and ss -40 C, review sweep coupling. No length or
-       ratio was changed, since the split gives INV3 to INV6 less than 3 %
-       of the IM3; the tails stay. Closed with the core unchanged.
+     - Rows ringdown_0_70 and ringdown_m40_85 (CI of 400a7ec, extracted
+       core): the ringing after a step falls 51.5 to 57.4 dB at 0 and 70 C
+       and at least 37.7 dB at -40 and 85 C; review sweep coupling as in
+       R32. No length or ratio was changed, since the split gives INV3 to
+       INV6 less than 3 % of the IM3; the tails stay. Closed with the core
+       unchanged.
    * - R37
      - The output buffer had no linearity budget; at 50 mV rms per tone it
        gives about -45 dBc, leaving the core -47 dBc.
      - serious
      - Buffer IM3 at most -52 dBc at 50 mV rms per tone, on the buffer alone.
-     - ``buffer_tones`` (the buffer alone, 50 mV rms per tone): -61.70 /
+     - ``buffer_tones`` on d3654e6 (the buffer's schematic alone, 50 mV rms
+       per tone): -61.70 /
        -60.11 / -61.79 dBc at tt / ss / ff, after the followers were taken
        to 200 uA (doc/failures.rst); share of the filter's IM3 in the split
        -85.9 dBc. Met.
@@ -419,7 +433,7 @@ At the codes that the extracted core trims to at tt (f0 code 23, Q code 17,
 commit 486fede), the schematic core gives f0 = 211.50 MHz and Q = 17.7
 against 198.69 MHz and 10.43 extracted (``pistune.trim.characterize`` on both
 netlists, tt, 27 C), so the wiring adds about 13 % to the node capacitance
-and lowers u. With the output buffer of issue 13 the dr bench at tt gives
+and lowers u. With the output buffer of d3654e6 the dr bench at tt gives
 28.71 dB on the schematic core, trimmed on it to codes 19 and 12 (463.8 uV
 rms of noise, 12.64 mV rms per tone; ``signoff sim signoff/pistune.toml dr
 --corner tt --schematic`` on d3654e6), against 29.44 dB on the extracted
@@ -432,7 +446,7 @@ Crossings
 
 The rail and startup benches were run once outside CI at the crossings of the
 specification's ranges (``make crossings``, ``runs/crossings.toml``) on commit
-d3654e6, the sizing of issue 13 with its output buffer, with the core
+d3654e6, the present sizing with the revised output buffer, with the core
 extracted from its layout. Each startup run trims at 27 C first and then ramps
 the supply at the crossing's own temperature with those codes; the codes are
 given beside the core's settling. The margins are the lowest over the loops
@@ -479,7 +493,7 @@ The least headroom at 27 C is -446.6 mV at ss 1.08 V with wcs passives,
 -479.5 mV with bcs passives, -393.0 mV at ff 1.08 V, -174.9 mV at sf and
 -199.1 mV at fs, each in the Q DAC's level pass device or the Q rail's pass
 device, and +76.1 mV at ff 1.32 V (the Q rail's pass device). With the
-buffer of issue 13 its loop keeps 58.5 to 61.8 degrees at the crossings,
+buffer of d3654e6 its loop keeps 58.5 to 61.8 degrees at the crossings,
 against 57.0 to 57.8 before (commit 486fede).
 
 Before the tails of INV3 and INV4 the start-up at slow and cold never settled:

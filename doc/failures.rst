@@ -209,6 +209,28 @@ Drawn core judged on the schematic
    schematic under ``netlist/`` of every block that signoff's netlist does
    not define.
 
+dr bench read IM3 at a fixed level
+   The dr bench took the -40 dBc level from one run at 2 mV of input by the
+   slope-3 rule, where IM3 was -27.6 dBc, the gain 0.5 dB compressed and the
+   slope 2.6 (R29). Fix: the first level is 1 mV, the next the slope-2
+   prediction of -40 dBc, stepped by 1.4 until two levels bracket it (four
+   at most), and the level is interpolated in dB between them; both levels
+   are printed. In CI of 400a7ec they are 0.633 mV (-45.40 dBc) and 1 mV
+   (-37.89 dBc).
+
+IM3 split did not add up
+   The first cut of ``im3_split`` summed the groups' third-order currents
+   to well short of the core's own product (the exact figure was not kept).
+   Two causes: ngspice's
+   capacitor currents in a transient with a fixed step lag the node
+   voltages by half a step, so the replayed currents of the capacitive
+   groups held a linear part at the wrong phase; and the fit of the lines
+   left out the even products near 2 and 400 MHz, which a least-squares
+   fit over a finite window lets leak into the odd ones. Fix: the replay runs at half the step and keeps the midpoint
+   samples, and the fit takes the even products too. The groups now leave
+   2.3 % unexplained at 197 MHz, the same as the whole core replayed at
+   once (``make split`` on d3654e6, extracted core).
+
 Revision on the core rail
 -------------------------
 
@@ -433,7 +455,7 @@ Divider current through the tap tree
 Revision for dynamic range
 --------------------------
 
-The entries below come from issue 13. The split and the operating point are
+The entries below come from the revision for dynamic range. The split and the operating point are
 the benches ``im3_split`` and ``core_point`` outside CI (``make split``,
 ``make point``) on commit d3654e6, the extracted core at tt and 27 C with
 every block at its trimmed codes (f0 code 23, Q code 17). The three attempts
@@ -521,7 +543,8 @@ Output buffer at -43 dBc alone
    0.24 mW (``buffer_tones``, and the rail bench, at each corner). The
    price is a flatter response: on its own the buffer now goes from
    -0.33 dB at 200 MHz to +0.69 dB at 400 MHz, where the old one fell to
-   -3.2 dB (an AC run of the buffer alone into the mixer load, tt), so the
+   -3.2 dB (an AC run of each buffer's schematic alone into the mixer load
+   at tt, a scratch deck that was not kept), so the
    selectivity of the whole macro at tt fell from 24.06 to 22.82 dB, still
    above its 20 dB row (CI of 400a7ec).
 
@@ -541,7 +564,7 @@ Dynamic range of 30 dB
    13.6 mV per tone). The tails that fixed the limit cycle at ss, -40 C,
    gave 29.54 dB (sign-off run of 486fede). The plan then put the cause in
    the cancelling inverters near threshold at vc = 0.85 V. The split of
-   issue 13 showed otherwise (Revision for dynamic range, above): Rf gives
+   the revision showed otherwise (Revision for dynamic range, above): Rf gives
    90 % of the IM3, mostly as MNF's second-order term mixing the outputs'
    even-order common mode, and INV3 to INV6 under 3 %. Its three attempts
    on MNF's overdrive and the core's width reached 30.70, 30.81 and

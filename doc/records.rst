@@ -2,7 +2,7 @@ Long records
 ============
 
 These records run outside CI (``make records``). The figures below come from
-one such run on commit d3654e6, the sizing of issue 13 with its output buffer,
+one such run on commit d3654e6, the present sizing with the revised output buffer,
 with the core extracted from its layout and the other blocks as schematics.
 Its first step, ``signoff sim signoff/pistune.toml model trim --corner
 tt,ss,ff``, fitted the Verilog-A model at each corner from the transistors
@@ -64,7 +64,7 @@ The trims of the same run with 8 mismatch samples a corner, at 27 C:
 
 At ss two samples ran out of Q codes: they trim to Q code 31, the top, with
 Q = 9.00 and 9.49, inside the row's 8 to 12 but short of 10, and a third
-stops at Q code 30. With the output buffer before issue 13 the same samples
+stops at Q code 30. With the output buffer before d3654e6 the same samples
 gave Q = 8.32 and 9.64 at Q code 31 (``signoff sim signoff/pistune.toml trim
 --corner ss --at temp=27`` on 9d5140f), so the window was as short before. This is the case that
 R35 of ``doc/design_review.rst`` foresaw, with the high-Q end at 1/Q =

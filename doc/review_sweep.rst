@@ -1,5 +1,5 @@
 All figures in this section come from the review bench on commit d3654e6,
-the present sizing with the output buffer of issue 13
+the present sizing with the revised output buffer
 (``signoff sim signoff/pistune.toml review --corner CORNER --samples 0 --out
 build/review/CORNER`` for tt, ss and ff, the runs that ``make review`` makes,
 without the mismatch samples): the whole macro at 27 C, the core extracted
@@ -217,9 +217,9 @@ d(1/Q)/d(ln f0) = 2(1 + Ct/Co)/u - 1/Q, gives 0.57 at tt from the design
 point below (0.63 measured) and 0.75 at ss (0.88 measured): the coupling is
 high because u came out at 5.0 instead of the plan's 7, with Co at 3.4 pF
 instead of 2.5 pF, the device and wiring capacitance of INV3 to INV6 on the
-outputs adding to the 0.73 pF of MIM. Attempt 3 of the revision for dynamic
-range (doc/failures.rst) would have raised u by widening the whole core, but
-was not kept.
+outputs adding to the 0.73 pF of MIM. Widening the whole core by 1.5 (attempt
+3 of the revision for dynamic range, doc/failures.rst) left u at 5.68 against
+5.58 on the schematic, since Co grew with it.
 
 Design point
 ~~~~~~~~~~~~

@@ -44,7 +44,7 @@ From `.ci/run` on a clean clone of commit 400a7ec with HOME empty (8 cores, 19.2
 
 The start-up at ss is at 1.08 V and -40 C with the 27 C codes, where the core used to lock into a limit cycle; the cross pair's tails fixed it (doc/failures.rst). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 126 um core and catches the planted layout fault, and its trim bench meets the f0 row on the extracted core alone, with the other blocks' schematics around it.
 
-The dynamic range is 10.6 dB short. The IM3 split by device role (`make split`, datasheet) puts 90 % of the IM3 in Rf, mostly its feedback NMOS mixing the outputs' even-order common mode, not in the cancelling inverters that the plan blamed; three attempts on that NMOS and on the core's width reached 32.9 dB at best on the schematic and were not kept (`doc/failures.rst`, Revision for dynamic range). Against the previous CI (dfc019d) the output buffer of issue 13 takes 0.24 mW more and lifts its own IM3 from -43.1 to -61.7 dBc at 50 mV per tone, and its flatter response to 400 MHz lowers the selectivity at tt from 24.06 to 22.82 dB.
+The dynamic range is 10.6 dB short. The IM3 split by device role (`make split`, datasheet) on d3654e6, extracted core at tt, puts 90 % of the IM3 in Rf, mostly its feedback NMOS mixing the outputs' even-order common mode, not in the cancelling inverters that the plan blamed; three attempts on that NMOS and on the core's width reached 32.9 dB at best on the schematic and were not kept (`doc/failures.rst`, Revision for dynamic range). Against the previous CI (dfc019d) the revised output buffer (d3654e6) takes 0.24 mW more and lifts its own IM3 from -43.1 to -61.7 dBc at 50 mV per tone (bench `buffer_tones` on its schematic at tt), and its flatter response to 400 MHz lowers the selectivity at tt from 24.06 to 22.82 dB.
 
 ### CI time
 
@@ -69,7 +69,7 @@ The rail bench is unchanged: each of its 30 AC analyses solves the operating poi
 
 With the Verilog-A model fitted in the model bench and the planted fault of reversed f0 code bits (commit dfc019d, clean clone, HOME empty), the whole `.ci/run` takes 27.7 minutes and the benches 160.5 CPU minutes by the same count: model 20.6 (longest 7.8 minutes at ss, where most Q codes' operating points need gmin stepping; the bench runs three testers at once, so its span understates its CPU time), the fault's model runs 19.8 (longest 9.3), the rail fault 12.3, and the rest as above within the load of a fuller machine. The fault stage runs after the rows, so the slowest fault run adds its whole span to the wall time.
 
-On commit 400a7ec (the output buffer of issue 13, clean clone, HOME empty, idle machine) the whole `.ci/run` took 19.2 minutes and the benches 122.7 CPU minutes by the same count: startup 26.5, model 17.6 (longest 6.5), tones 14.7, drift 14.3, the fault's model runs 11.5, the rail fault 10.1, rail 9.3, trim 8.4, dr 6.8, biquad trim 1.8 and power 1.7.
+On commit 400a7ec (the revised output buffer, clean clone, HOME empty, idle machine) the whole `.ci/run` took 19.2 minutes and the benches 122.7 CPU minutes by the same count: startup 26.5, model 17.6 (longest 6.5), tones 14.7, drift 14.3, the fault's model runs 11.5, the rail fault 10.1, rail 9.3, trim 8.4, dr 6.8, biquad trim 1.8 and power 1.7.
 
 ## Use
 
