@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pistune import bench, measure
-from pistune.tester import LOAD_FARADS, LOAD_OHMS, Tester
+from pistune.tester import LOAD_FARADS, LOAD_OHMS, Tester, series_sources
 
 TONES = (199e6, 201e6)
 PRODUCTS = (197e6, 203e6)
@@ -24,12 +24,8 @@ def two_tones(tester, amplitude):
     half = amplitude / 2
     sources = []
     for side, sign in (("p", 1), ("n", -1)):
-        stack = [f"dc {INPUT_LEVEL}"] + [f"sin(0 {sign * half} {freq:.6g})" for freq in TONES]
-        below = "0"
-        for index, spec in enumerate(stack):
-            above = f"in{side}" if index == len(stack) - 1 else f"in{side}{index}"
-            sources.append(f"vin{side}{index} {above} {below} {spec}")
-            below = above
+        specs = [f"dc {INPUT_LEVEL}"] + [f"sin(0 {sign * half} {freq:.6g})" for freq in TONES]
+        sources += series_sources(f"vin{side}", f"in{side}", specs)
     lines = tester.models() + [
         ".options method=gear reltol=1e-4",
         f"vsupply vdd 0 dc {tester.vdd}",

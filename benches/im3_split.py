@@ -76,7 +76,7 @@ def merged(lines):
     schematic's. Other lines are kept as they are."""
     devices = {}
     kept = []
-    for index, line in enumerate(lines):
+    for line in lines:
         words = line.split()
         model = next((position for position, word in enumerate(words) if word in ("sg13_lv_nmos", "sg13_lv_pmos")), None)
         if model is None:
@@ -168,10 +168,11 @@ def group_currents(tester, name, lines, time, waves, frozen):
     drawn = {pin: phasors(data[:, 0], -data[:, 1 + 2 * index]) for index, pin in enumerate(TERMINALS)}
 
     linear = {pin: [] for pin in TERMINALS}
+    driven = {pin: phasors(time, waves[pin]) for pin in replayed}
     for index, product in enumerate(PRODUCTS):
         sources = []
         for pin in TERMINALS:
-            phasor = phasors(time, waves[pin])[2 + index] if pin in replayed else 0
+            phasor = driven[pin][2 + index] if pin in replayed else 0
             sources.append(f"vpin{pin} {pin} 0 dc {start[pin]!r} ac {abs(phasor):.9e} {math.degrees(np.angle(phasor)):.6f}")
         tester.run(f"{tag}_ac{index}", "\n".join([*tester.models(), options, *subckt, instance, *sources]),
                    f"ac lin 1 {product:.6g} {product:.6g}\nwrdata {tag}_ac{index}.txt {currents}")

@@ -77,7 +77,9 @@ def _environment(folder):
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
 
 
-def _stack(name, node, specs):
+def series_sources(name, node, specs):
+    """Voltage sources named name, name1, ... stacked in series from ground up to node, one for
+    each specification (a single string gives one source)."""
     specs = [specs] if isinstance(specs, str) else list(specs)
     nodes = [f"{node}{index}" for index in range(1, len(specs))] + [node]
     below = "0"
@@ -161,8 +163,8 @@ class Tester:
                   f"vsupply vdd 0 {supply}",
                   f"vreference refsource 0 {self._level(VREF, ramp)}",
                   f"rreference refsource vref {SOURCE_OHMS}",
-                  *_stack("vinp", "inpsource", plus),
-                  *_stack("vinn", "innsource", minus),
+                  *series_sources("vinp", "inpsource", plus),
+                  *series_sources("vinn", "innsource", minus),
                   f"rinp inpsource inp {SOURCE_OHMS}",
                   f"rinn innsource inn {SOURCE_OHMS}"]
         for pin, value in zip(pins, values):
