@@ -29,6 +29,9 @@ GROUPS = {"inv1": ("inv1",), "neutralization": ("neutralization",), "rf": ("mnf"
           "cross": ("cross", "tail"), "shorted": ("shorted_n", "shorted_p"), "mim": ("mim",)}
 # a check on the method: the whole core replayed at once, wiring capacitance too
 WHOLE = "core"
+# the kit's devices in the core; the words before the model are the instance name and its nets
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MODELS = MOS + ("rppd", "cap_cmim")
 
 
 def group_lines(netlist):
@@ -51,7 +54,7 @@ def group_lines(netlist):
             continue
         group = next(name for name, members in GROUPS.items() if role in members)
         lines[group].append(line)
-        model = next(index for index, word in enumerate(words) if word in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"))
+        model = next(index for index, word in enumerate(words) if word in MODELS)
         for net in words[1:model]:
             if net not in TERMINALS and net != "vss":
                 nets.setdefault(net, set()).add(group)
@@ -78,7 +81,7 @@ def merged(lines):
     kept = []
     for line in lines:
         words = line.split()
-        model = next((position for position, word in enumerate(words) if word in ("sg13_lv_nmos", "sg13_lv_pmos")), None)
+        model = next((position for position, word in enumerate(words) if word in MOS), None)
         if model is None:
             kept.append(line)
             continue
@@ -193,8 +196,9 @@ def contribution(impedances, currents, node):
 
 
 def split(tester, result, time, waves):
-    """Each group's share of the output's product at 197 MHz, the actual products at the output and
-    what the groups' currents leave unexplained at the core's outputs, per product."""
+    """Each group's share of the output's product at 197 MHz, the output's smaller tone and its
+    actual products, and what the groups' currents leave unexplained at the core's outputs, per
+    product."""
     core, output = phasors(time, waves["core"]), phasors(time, waves["output"])
     impedances = transimpedances(tester, result)
     buffer_gain = impedances["out"]["output"] / impedances["out"]["core"]
@@ -220,7 +224,7 @@ def split(tester, result, time, waves):
     together = contribution(impedances, group_currents(tester, WHOLE, groups[WHOLE], time, waves, frozen=False), "core")
     unexplained = {"groups": np.abs(np.array(core[2:4]) - predicted_core) / np.abs(core[2:4]),
                    "whole": np.abs(np.array(core[2:4]) - together) / np.abs(core[2:4])}
-    return shares, actual, unexplained
+    return shares, min(map(abs, output[:2])), actual, unexplained
 
 
 def run():
@@ -233,8 +237,7 @@ def run():
     tone, im3 = min(map(abs, output[:2])), max(map(abs, output[2:4]))
     level = FIRST_LEVEL * measure.level_at_im3(tone, im3, TARGET_DBC) / tone
     time, waves = two_tones(tester, result, level)
-    tone = min(map(abs, phasors(time, waves["output"])[:2]))
-    shares, actual, unexplained = split(tester, result, time, waves)
+    shares, tone, actual, unexplained = split(tester, result, time, waves)
 
     bench.figure("input_mv", 1e3 * level, 3)
     bench.figure("tone_mv", 1e3 * tone / math.sqrt(2), 2)

@@ -80,19 +80,12 @@ set codes = ( 0 31 )
 set loops = ( co ci qo qi bo da db )
 
 foreach code $codes
-  if $code = 0
-    alterparam qb4=0
-    alterparam qb3=0
-    alterparam qb2=0
-    alterparam qb1=0
-    alterparam qb0=0
-  else
-    alterparam qb4=1
-    alterparam qb3=1
-    alterparam qb2=1
-    alterparam qb1=1
-    alterparam qb0=1
-  end
+  * the codes are 0 and 31, so every bit is the code over 31
+  alterparam qb4={$code/31}
+  alterparam qb3={$code/31}
+  alterparam qb2={$code/31}
+  alterparam qb1={$code/31}
+  alterparam qb0={$code/31}
   reset
   op
 
@@ -179,19 +172,12 @@ alterparam fb2=1
 alterparam fb1=1
 alterparam fb0=1
 foreach code $codes
-  if $code = 0
-    alterparam qb4=0
-    alterparam qb3=0
-    alterparam qb2=0
-    alterparam qb1=0
-    alterparam qb0=0
-  else
-    alterparam qb4=1
-    alterparam qb3=1
-    alterparam qb2=1
-    alterparam qb1=1
-    alterparam qb0=1
-  end
+  * the codes are 0 and 31, so every bit is the code over 31
+  alterparam qb4={$code/31}
+  alterparam qb3={$code/31}
+  alterparam qb2={$code/31}
+  alterparam qb1={$code/31}
+  alterparam qb0={$code/31}
   reset
   op
   foreach device $devices
