@@ -185,9 +185,9 @@ total along its phase.
      - -72.43
      - 0.0
 
-The groups' currents, summed, leave 2.3 % of the core's own product at
+The groups' currents, summed, leave 2.4 % of the core's own product at
 197 MHz unexplained (1.8 % at 203 MHz), and the whole core replayed at once
-the same. With the pins' common mode removed, Rf alone falls to about -51 dBc
+2.3 % (1.8 %). With the pins' common mode removed, Rf alone falls to about -51 dBc
 (a scratch replay of the same split on 9d5140f): most of its IM3 is MNF's
 second-order term mixing the outputs' even-order common mode near 2 and
 400 MHz.

@@ -308,7 +308,7 @@ Findings
        tt, codes 23 and 17, 12.99 mV rms per tone, -39.85 dBc): Rf -39.95
        dBc and 90 % of the total, INV1 and INV2 -57.6 dBc, INV3 and INV4
        with their tails -46.9 dBc at right angles to the rest (-1.4 %), INV5
-       and INV6 -61.6 dBc, rails -67.6, output buffer -85.9; 2.3 %
+       and INV6 -61.6 dBc, rails -67.6, output buffer -85.9; 2.4 %
        unexplained. Rf's IM3 is mostly MNF's second-order term mixing the
        outputs' even-order common mode, and MNF runs at 0.145 V of
        overdrive. Overdrive table and the output node's conductance against

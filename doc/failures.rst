@@ -228,8 +228,8 @@ IM3 split did not add up
    left out the even products near 2 and 400 MHz, which a least-squares
    fit over a finite window lets leak into the odd ones. Fix: the replay runs at half the step and keeps the midpoint
    samples, and the fit takes the even products too. The groups now leave
-   2.3 % unexplained at 197 MHz, the same as the whole core replayed at
-   once (``make split`` on d3654e6, extracted core).
+   2.4 % unexplained at 197 MHz, against 2.3 % for the whole core replayed
+   at once (``make split`` on d3654e6, extracted core).
 
 Revision on the core rail
 -------------------------
@@ -475,7 +475,7 @@ The IM3 came from Rf, not from the cancelling network
    -39.95 dBc and 90 % of the total, INV1 and INV2 -57.6 dBc (7.7 %), INV3
    and INV4 with their tails -46.9 dBc at right angles to the rest (-1.4 %),
    INV5 and INV6 -61.6 dBc (1.4 %), the rails -67.6 dBc, the output buffer
-   -85.9 dBc, the neutralization -84.6 dBc and the MIM -91.2 dBc; 2.3 % is
+   -85.9 dBc, the neutralization -84.6 dBc and the MIM -91.2 dBc; 2.4 % is
    left unexplained. Replayed with the pins' common mode removed, Rf falls
    to -51.3 dBc (scratch replay of the split of 9d5140f): most of its IM3
    is MNF's second-order term mixing the even-order common mode of the
