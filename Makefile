@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout layout-png trim test signoff sim review split point crossings records plots clean
+.PHONY: all layout layout-png trim test signoff sim review split point kick crossings records plots clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -58,9 +58,15 @@ split: layout
 	signoff sim signoff/pistune.toml im3_split buffer_tones --corner tt --out build/split -j 2
 
 # overdrive of the core's devices and the output node's conductance against offset at the trimmed
-# codes and 27 C, at tt and ss, outside CI
+# codes and 27 C, at tt and ss, and the feedback element's fit at tt, outside CI
 point: layout
 	signoff sim signoff/pistune.toml core_point --corner tt,ss --out build/point -j 2
+	signoff sim signoff/pistune.toml rf_fit --corner tt --out build/rf_fit
+
+# large input kicks with the 27 C codes at slow and cold, slow at 0 C and fast and cold, outside CI
+kick: layout
+	signoff sim signoff/pistune.toml kick --corner ss --at temp=-40,0 --out build/kick/ss -j 2
+	signoff sim signoff/pistune.toml kick --corner ff --at temp=-40 --out build/kick/ff
 
 # shortest benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives sf fs

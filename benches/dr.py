@@ -14,7 +14,10 @@ PRODUCTS = (197e6, 203e6)
 FIRST_LEVEL = 1e-3
 # about 3 dB of input past the predicted level, so that the second level brackets -40 dBc
 LEVEL_STEP = 1.4
-MOST_LEVELS = 4
+MOST_LEVELS = 5
+# while neither end of a bracket lies this close to -40 dBc, the level interpolated between the two
+# replaces one end
+CLOSE_DB = 1.5
 TARGET_DBC = -40.0
 SETTLE = 100e-9
 # one period of the 2 MHz spacing, over which the tones and their products are orthogonal
@@ -25,6 +28,7 @@ DEVICE_TOTALS = ("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1")
 SOURCES = {"onoise_rinp": "sources", "onoise_rinn": "sources"}
 NOISE_GROUPS = {"inv1": "inv1", "neutralization": "neutralization", "cross": "cancelling",
                 "shorted_n": "cancelling", "shorted_p": "cancelling", "mnf": "rf", "mpf": "rf", "floor": "rf",
+                "gate_bias": "rf",
                 "tail": "cancelling"}
 
 
@@ -76,18 +80,29 @@ def two_tones(tester, result, amplitude):
     return min(amplitudes[:2]), max(amplitudes[2:])
 
 
+def _dbc(level):
+    return 20 * math.log10(level[2] / level[1])
+
+
 def bracket(tester, result):
     """Two input levels whose IM3 lies on either side of TARGET_DBC, each as (input, tone, im3). Each
-    next level is the slope-2 prediction from the last one, LEVEL_STEP beyond it."""
+    next level is the slope-2 prediction from the last one, LEVEL_STEP beyond it. Where the IM3 does
+    not rise at a slope of 2, as near a cancellation, the first bracket can be wide, so while neither
+    end lies within CLOSE_DB of the target the level interpolated between the two replaces one."""
     levels = []
     amplitude = FIRST_LEVEL
     while len(levels) < MOST_LEVELS:
         tone, im3 = two_tones(tester, result, amplitude)
         levels.append((amplitude, tone, im3))
-        above = [level for level in levels if 20 * math.log10(level[2] / level[1]) >= TARGET_DBC]
-        below = [level for level in levels if 20 * math.log10(level[2] / level[1]) < TARGET_DBC]
+        above = [level for level in levels if _dbc(level) >= TARGET_DBC]
+        below = [level for level in levels if _dbc(level) < TARGET_DBC]
         if above and below:
-            return max(below), min(above)
+            low, high = max(below), min(above)
+            if min(TARGET_DBC - _dbc(low), _dbc(high) - TARGET_DBC) <= CLOSE_DB or len(levels) == MOST_LEVELS:
+                return low, high
+            fraction = (TARGET_DBC - _dbc(low)) / (_dbc(high) - _dbc(low))
+            amplitude = low[0] * (high[0] / low[0]) ** fraction
+            continue
         predicted = amplitude * measure.level_at_im3(tone, im3, TARGET_DBC) / tone
         amplitude = predicted / LEVEL_STEP if above else predicted * LEVEL_STEP
     raise measure.MeasureError(f"no two of {MOST_LEVELS} input levels bracket {TARGET_DBC} dBc")

@@ -23,9 +23,11 @@ WINDOW = 500e-9
 TERMINALS = {"outp": "xdut.outp", "outn": "xdut.outn", "xp": "xdut.xcore.xp", "xn": "xdut.xcore.xn",
              "vc": "xdut.vc", "vq": "xdut.vq", "vcn": "xdut.vcn", "vcp": "xdut.vcp", "inp": "inp", "inn": "inn"}
 RAILS = ("vc", "vq", "vcn", "vcp")
+# MNF's gate nets, whose coupling capacitors and wiring belong to the feedback element
+GATES = ("gfp", "gfn")
 # where nonlinear currents enter the rest of the macro, as differential pairs of the core's pins
 PLACES = {"out": ("outp", "outn"), "x": ("xp", "xn"), "in": ("inp", "inn")}
-GROUPS = {"inv1": ("inv1",), "neutralization": ("neutralization",), "rf": ("mnf", "mpf", "floor"),
+GROUPS = {"inv1": ("inv1",), "neutralization": ("neutralization",), "rf": ("mnf", "mpf", "floor", "gate_bias"),
           "cross": ("cross", "tail"), "shorted": ("shorted_n", "shorted_p"), "mim": ("mim",)}
 # a check on the method: the whole core replayed at once, wiring capacitance too
 WHOLE = "core"
@@ -36,7 +38,8 @@ MODELS = MOS + ("rppd", "cap_cmim")
 
 def group_lines(netlist):
     """The instance lines of the core for each group, continuations joined. The capacitors are the
-    group mim; wiring capacitance of an extracted core is linear and stays out."""
+    group mim, but for MNF's gate coupling, which is part of the feedback element; wiring capacitance
+    of an extracted core is linear and stays out, but for that on MNF's gate nets."""
     roles = bench.core_roles(netlist)
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     body = text.split(".subckt biquad", 1)[1].split(".ends", 1)[0]
@@ -44,9 +47,16 @@ def group_lines(netlist):
     nets = {}
     for line in body.splitlines()[1:]:
         words = line.split()
+        if words and words[0].lower().startswith("c") and {net.lower() for net in words[1:3]} & set(GATES):
+            # wiring capacitance of a gate net goes with the element, to ground where it leaves it
+            words[1:3] = [net if net.lower() in GATES or net in TERMINALS else "vss" for net in words[1:3]]
+            lines["rf"].append(" ".join(words))
+            continue
         if not words or not words[0].lower().startswith("x"):
             continue
-        if "cap_cmim" in words:
+        if "cap_cmim" in words and {net.lower() for net in words[1:3]} & set(GATES):
+            role = "gate_bias"
+        elif "cap_cmim" in words:
             role = "mim"
         elif words[0].lower() in roles:
             role = roles[words[0].lower()][0]
@@ -246,10 +256,12 @@ def run():
         bench.figure(f"im3_{label}_dbc", 20 * math.log10(abs(actual[index]) / tone), 2)
         for check, values in unexplained.items():
             bench.figure(f"unexplained_{check}_{label}_pct", 100 * values[index], 1)
-    # each share is the part of the product along the whole, so the shares add up to 100 %
+    # each share is the part of the product along the whole, so the shares add up to 100 %; the
+    # magnitude and the phase against the whole show what a projection hides
     for name, values in shares.items():
         value = values[0]
         bench.figure(f"{name}_dbc", 20 * math.log10(max(abs(value), 1e-30) / tone), 2)
+        bench.figure(f"{name}_phase_deg", math.degrees(np.angle(value / actual[0])), 1)
         bench.figure(f"{name}_share_pct", 100 * (value * np.conj(actual[0])).real / abs(actual[0]) ** 2, 1)
 
 

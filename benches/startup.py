@@ -7,16 +7,17 @@ from pistune import bench, measure
 from pistune.tester import Tester
 
 RAMP = 1e-6
-# a first record long enough for the usual 1.3 to 2.3 us start-up and a hold after it; a node that
-# has not held its target for HOLD by the end sends the run on to STOP, past the 10 us limit
-FIRST_STOP = 5e-6
+# a first record long enough for the usual 4.5 to 6.5 us start-up, which MNF's gate network sets,
+# and a hold after it; a node that has not held its target for HOLD by the end sends the run on to
+# STOP, past the 10 us limit
+FIRST_STOP = 9e-6
 HOLD = 2e-6
 STOP = 10.5e-6
 KICK = (0.5e-6, 2e-9)
 KICK_VOLTS = 1e-3
 RAIL_TOLERANCE = 0.01
 BALANCE = 1e-3
-NODES = ("xdut.vq", "xdut.vc", "xdut.vcn", "xdut.vcp", "xdut.outp", "xdut.outn")
+NODES = ("xdut.vq", "xdut.vc", "xdut.vcn", "xdut.vcp", "xdut.outp", "xdut.outn", "xdut.xcore.gfp", "xdut.xcore.gfn")
 # current of the diode-connected device of the core rail's constant-gm reference
 REFERENCE = "@n.xdut.xcrail.xrb.nsg13_lv_pmos[ids]"
 
@@ -83,7 +84,8 @@ def settle_times(tester, result, target, stop):
     difference = wave["xdut.outp"] - wave["xdut.outn"]
     common = (wave["xdut.outp"] + wave["xdut.outn"]) / 2
     core_target = (target["xdut.outp"] + target["xdut.outn"]) / 2
-    core = [rail("xdut.vcn"),
+    # MNF's gates reach vcn through 300 kohm, later than vcn itself
+    core = [rail("xdut.vcn"), rail("xdut.xcore.gfp"), rail("xdut.xcore.gfn"),
             settle(wave["xdut.vcp"], target["xdut.vcp"], max(RAIL_TOLERANCE * target["xdut.vcp"], 1e-3)),
             settle(difference, 0.0, BALANCE),
             settle(common, core_target, RAIL_TOLERANCE * core_target)]

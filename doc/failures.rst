@@ -548,6 +548,121 @@ Output buffer at -43 dBc alone
    selectivity of the whole macro at tt fell from 24.06 to 22.82 dB, still
    above its 20 dB row (CI of 400a7ec).
 
+Second revision for dynamic range
+---------------------------------
+
+The core alone was first judged on an exploration bench, the schematic core
+with its rails, V_CN, V_CP and vq from bench sources, V_CN and vq searched
+for 200 MHz and Q = 10, .noise over the -3 dB band and two tones at 199 and
+201 MHz (a designer's tool outside the project, at tt and 27 C unless a
+corner is named). It gives 28.78 dB for the core of 30e99cc and 41.92 dB
+with Rf an ideal resistor and INV3 and INV4 at 0.45 of their width without
+tails on a 1.0 V rail of their own. Its figures stand behind no row. The
+attempts were then built into the macro and run by the dr bench with its
+own trim and by the trims at ss and ff.
+
+A complementary Rf needs a common mode the slow corner cannot give
+   A triode NMOS and PMOS with equal K cancel each other's dependence on
+   the mean of their terminals, but the PMOS conducts with its gate at vss
+   only when that mean is near 0.45 V or more. The outputs sit at 0.37 V
+   at tt and 0.40 V at ss, at the trip point of INV1 on vc, and at ss
+   1.08 V every rail tops out near 0.93 V, so neither vc nor the trip
+   point can rise by 0.1 V there. The pair was not built. MPF still
+   carries about 0.1 % of gf.
+
+A triode NMOS whose gate follows its own terminals
+   The even-order term of MNF is K (Va^2 - Vb^2)/2, the gate's overdrive
+   against the mean of its terminals, and the mean moves with the signal
+   and with the even-order common mode near 2 and 400 MHz. On the
+   exploration bench an ideal source that held each half's gate at V_CN
+   plus the mean of its own terminals gave 31.96 dB with the cross pair and
+   tails of 30e99cc, and 34.86 dB with the tail-less cross pair on 1.0 V.
+   The body effect asks for about 1.5 times the mean (39.0 dB, against 34.2
+   and 28.5 at 1.2 and 2.0 times). A passive network cannot give more than
+   the mean, but the differential half of it can be had from the outputs
+   alone: a gate at 0.8 of its own output and 0.1 of the other gave a
+   plateau near 34.5 dB from 0.8 to 0.9 with today's tails. The network is
+   a MIM from each output to its own MNF gate (32 um square), a smaller one
+   from the other output (10 um square) and 300 kohm of rppd from V_CN, so
+   the gate is at V_CN at DC and follows from about 0.3 MHz up; 100 kohm
+   left 32.1 dB, since the 2 MHz common mode then leaks to V_CN.
+   With the bootstrapped MNF the tails' compression overshoots: the tails
+   at 0.45 of their resistance (8.9 um wide) gave 44.6 dB, and 0.35 to 0.55
+   of it stayed above 42 dB.
+
+Attempt 1: bootstrapped MNF, tails at 0.45
+   The dr bench on the schematic at tt gave 42.24 dB (417.1 uV rms, 54.0 mV
+   rms per tone, codes 26 and 19), against 28.71 dB for the schematic core
+   of d3654e6. The trims at ss and ff landed at f0 codes 54 and 9, but the
+   ss trim ran out of Q codes (Q code 31, Q = 8.44). The gate network puts
+   about 0.6 pF more on each output and a one-way feedback of about
+   0.06 pF through MNF's gate to source capacitance into the input, so
+   the loss to cancel rose, while the weaker tails made the cross pair only
+   slightly stronger. Not kept.
+
+Attempt 2: attempt 1 with INV5 and INV6 at 0.875 of their width
+   A narrower self-shorted pair needs a higher vq for the same conductance,
+   which moves every trim toward the low-Q end. The trims at ss and ff on
+   the schematic gave Q codes 15 and below 0 at 0.7 of the width, 24 and 5
+   at 0.85, 29 and 8 at 0.9, and 26 and 6 at 0.875, which was kept. The
+   schematic met all 16 rows at tt, ss and ff with mismatch (``signoff run``
+   of a configuration without the core's layout): dr 41.74 dB (421.4 uV,
+   51.5 mV per tone), codes 26 / 53 / 9 and Q codes 14 / 26 / 6. The
+   extracted core then failed its trim at ss at f0 code 59 and Q code 31
+   (Q = 5.74), and trimmed at Q code 12 at ff. On the exploration bench the
+   extracted core at ss needs vq of 0.70 V for Q = 10 against 0.90 V on the
+   schematic: INV5 sits near threshold at ss, so the wiring's usual loss
+   costs more vq than before (0.90 against 0.98 V for the core of
+   30e99cc), and the Q DAC's high-Q end at ss is 0.86 V. Not kept.
+
+Attempt 3: attempt 2 with Co's MIM at 11 um square
+   The extra capacitance of the gate network is taken back out of Co's MIM
+   (0.19 pF in place of 0.73 pF on each side), which raises u and lowers
+   the loss that the cancellation must meet. In trims of the extracted
+   netlist with the MIM units scaled in it, the ss trim landed at Q code 31
+   with Co at 16 um, and at f0 code 52 and Q code 24 at 11 um. Widening the
+   cross pair by 5 and 10 % instead left the ss trim at Q code 31 (Q 6.14
+   and 7.06), since its own capacitance pushed the f0 code to 61 and 62.
+   MIM capacitors of 0.06 pF from each output to the other side's input,
+   to cancel the feedback through MNF's gate, raised vq at tt by 0.12 V on
+   the exploration bench but widened the spread of the Q codes between ss
+   and ff (31 and 1 on the extracted netlist), so they were not taken.
+   Drawn and kept; its figures are those of the README.
+
+The dr bench's bracket was too wide to interpolate
+   Near the cancellation the IM3 no longer rises at a slope of 2: the first
+   level (1 mV) gave -69.15 dBc and the slope-2 prediction then jumped to
+   7.5 mV at -36.30 dBc, and the level at -40 dBc was interpolated in dB
+   across 33 dB of IM3 (45.43 dB on the extracted core of attempt 2). Fix:
+   while neither end of the bracket lies within 1.5 dB of -40 dBc, the
+   level interpolated between the two replaces one end, up to five levels
+   in all. On the extracted core of attempt 3 the third level (4.086 mV,
+   -41.35 dBc) gives a tone 0.07 dB from that of a fifth at -40.02 dBc.
+
+Start-up slower with the gate network
+   MNF's gates reach V_CN through 300 kohm and about 1.9 pF, a time
+   constant near 0.57 us, and the rising outputs lift them by about 0.3 V
+   during the ramp. The core now settles 4.7 to 6.3 us after the ramp
+   (schematic of attempt 2), against 1.7 to 2.5 us before: inside the
+   10 us limit, outside the plan's 5 us budget. The start-up bench now
+   also waits for gfp and gfn, and its first record is 9 us long.
+
+Q against vdd
+   With the 1.2 V codes held at tt, Q reads 36.0, 13.98, 10.18, 8.88 and
+   8.13 and f0 182.4 to 214.5 MHz from 1.08 to 1.32 V (``q_vdd`` on the
+   schematic of attempt 2; 34.9 to 8.2 and 181 to 213 MHz before). The
+   constant-gm reference's current rises 13 % over that range (0.0697 to
+   0.0790 V across its 6.6 kohm), since its PMOS mirror of 1 um sees vdd
+   on one drain, and every current mirrored from pbias follows it: vc rises
+   20 mV, V_CN 42 mV and vq 70 mV. With every PMOS on pbias moved to an
+   ideal 1.2 V (a scratch netlist), the reference and vc hold within
+   1 mV, f0 moves only 192.5 to 202.8 MHz, but Q still reads 41.6 at
+   1.08 V and 9.10 at 1.32 V: the Q DAC's levels, which hang from vdd
+   through their pass devices, sag 48 mV at 1.08 V, and the f0 string's
+   own source adds 14 mV to V_CN. The cause is therefore the supply
+   rejection of the reference mirror for f0, and the Q DAC's headroom at
+   low supply for Q. Not fixed: every row trims at its own supply.
+
 Open failures
 -------------
 

@@ -11,13 +11,16 @@ SIZES = {
     "mpf": dict(w=2.0, l=2.0, ng=1),
     "m3n": dict(w=42.15, l=0.5, ng=15),
     "m3p": dict(w=155.55, l=0.5, ng=15),
-    "m5n": dict(w=20.0, l=1.0, ng=4),
-    "m5p": dict(w=64.0, l=1.0, ng=16),
+    "m5n": dict(w=17.5, l=1.0, ng=4),
+    "m5p": dict(w=56.0, l=1.0, ng=16),
     "rf0": dict(w=0.5, l=50.0),
-    "rtp": dict(w=4.0, l=0.5),
-    "rtn": dict(w=4.0, l=0.8),
+    "rg": dict(w=0.5, l=577.0),
+    "rtp": dict(w=8.9, l=0.5),
+    "rtn": dict(w=8.9, l=0.8),
     "cd": dict(w=26.0, l=26.0),
-    "co": dict(w=22.0, l=22.0),
+    "co": dict(w=11.0, l=11.0),
+    "cg": dict(w=32.0, l=32.0),
+    "cx": dict(w=10.0, l=10.0),
 }
 MIM_SPLIT = 2     # each capacitor as split x split parallel units
 MIM_DUMMY = 3.0   # width of the dummy ring units
@@ -107,7 +110,7 @@ def finger_row(cell, kind, x0, ya, l, finger, ng, roles, bus_y, gate_up):
     named = sorted(set(r for r in roles if r != "rail"))
     bars = {}
     for index, role in enumerate(named):
-        bars[role] = ya + finger * (index + 0.5) / len(named)
+        bars[role] = grid(ya + finger * (index + 0.5) / len(named))
     bar_half = min(0.3, finger / (4 * max(1, len(named))))
     for k, xs in enumerate(strip_x):
         role = roles[k]
@@ -228,9 +231,9 @@ mnf = finger_row(half, "nmos", 42.0, b2["yn"], l, f, ng, roles_alternate(ng, "in
 l, f, ng = device("mpf")
 mpf = finger_row(half, "pmos", 42.0, b2["yp"], l, f, ng, roles_alternate(ng, "in", "out"), b2["top"] + 0.3, False)
 nwell(half, mpf, b2["well"][0], b2["well"][1])
-vcn_y = b2["yn"] + finger("mnf") + 0.45
+gate_y = b2["yn"] + finger("mnf") + 0.45
 vcp_y = b2["yp"] - 0.45
-box(half, METAL[1], mnf["gates"][0] - 0.3, vcn_y - 0.2, mnf["gates"][-1] + 0.3, vcn_y + 0.2)
+box(half, METAL[1], mnf["gates"][0] - 0.3, gate_y - 0.2, mnf["gates"][-1] + 0.3, gate_y + 0.2)
 box(half, METAL[1], mpf["gates"][0] - 0.3, vcp_y - 0.2, mpf["gates"][-1] + 0.3, vcp_y + 0.2)
 taps(half, 15.0, VSS_TRUNK + 0.3, b2["y0"], "p")
 taps(half, 15.0, VC_TRUNK + 0.3, b2["top"], "n")
@@ -295,11 +298,56 @@ for row in (neut_n, neut_p):
     stack(half, OTHER_STUB, row["bars"]["other"], 2, 3)
 trunk(half, OTHER_STUB, neut_n["bars"]["other"] - 0.3, neut_p["bars"]["other"] + 0.3)
 
-# control gates go to metal4 lines that meet on the axis
-stack(half, 47.5, vcn_y, 1, 4)
+# vcp on a metal4 line that meets the other half's on the axis
 stack(half, 46.3, vcp_y, 1, 4)
-box(half, METAL[4], 0.0, vcn_y - 0.2, 47.7, vcn_y + 0.2)
 box(half, METAL[4], 0.0, vcp_y - 0.2, 46.5, vcp_y + 0.2)
+
+
+def plate_down(cell, x, y):
+    # top plate to metal3 through a metal5 island clear of the bottom plates
+    stack(cell, x, y, 3, 5)
+    box(cell, METAL[5], x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    box(cell, VIA[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+
+
+# gate network of mnf, over the bands
+# cx lands on the neutralization stub, which already carries the other output. The bottom plates
+# of cx and cg are one metal5 sheet with the gate bar's via and the near end of rg.
+gate_cap, cross_cap = SIZES["cg"], SIZES["cx"]
+CX_X, CX_Y = OTHER_STUB - cross_cap["w"] / 2, 0.6
+CG_X, CG_Y = 14.9, 14.0
+pcell(half, "cmim", {"w": fmt(cross_cap["w"]), "l": fmt(cross_cap["l"])}, pya.DCplxTrans(CX_X, CX_Y))
+pcell(half, "cmim", {"w": fmt(gate_cap["w"]), "l": fmt(gate_cap["l"])}, pya.DCplxTrans(CG_X, CG_Y))
+box(half, METAL[5], CG_X - 0.6, CX_Y + cross_cap["l"], OTHER_STUB - 1.5, CG_Y)
+stack(half, 47.5, gate_y, 1, 5)
+
+# top plates down to metal3
+cx_drop = CX_Y + cross_cap["l"] + 1.25
+box(half, METAL[6], OTHER_STUB - 1.0, CX_Y + cross_cap["l"] - 0.6, OTHER_STUB + 1.0, cx_drop + 0.65)
+plate_down(half, OTHER_STUB, cx_drop)
+trunk(half, OTHER_STUB, cx_drop - 0.2, neut_n["bars"]["other"])
+cg_drop = CG_Y + gate_cap["l"] / 2
+box(half, METAL[6], CG_X + gate_cap["w"] - 1.0, cg_drop - 1.0, 49.7, cg_drop + 1.0)
+plate_down(half, 49.0, cg_drop)
+
+# rg folded beside the capacitor array, both ends clear of the ring's metal4 line to vss
+# the kit's model counts each bend as 2 weff / 1.85 + ps of body, so the stripes are cut to give
+# 577 um in all. The drawn centre line is 0.9 % longer, which LVS accepts.
+rg = SIZES["rg"]
+RG_BENDS, RG_SPACE = 11, 0.18
+rg_bend = 2 * (rg["w"] + 0.006) / 1.85 + RG_SPACE
+rg_stripe = grid((rg["l"] - RG_BENDS * rg_bend) / (RG_BENDS + 1))
+near_x = CG_X + gate_cap["w"] + 0.4
+rg_x, rg_y = near_x - 0.25 - RG_BENDS * (rg["w"] + RG_SPACE), b3["top"] + 7.25
+pcell(half, "rppd", {"w": fmt(rg["w"]), "l": fmt(rg_stripe), "b": RG_BENDS, "ps": fmt(RG_SPACE)},
+      pya.DCplxTrans(rg_x, rg_y))
+vcn_y = rg_y - 0.3
+stack(half, near_x, vcn_y, 1, 5)
+box(half, METAL[5], near_x - 0.2, CG_Y + gate_cap["l"], near_x + 0.2, vcn_y)
+
+# vcn from the far end to the axis
+stack(half, rg_x + 0.25, vcn_y, 1, 4)
+box(half, METAL[4], 0.0, vcn_y - 0.2, rg_x + 0.45, vcn_y + 0.2)
 
 # supply trunks
 for y0 in (b1["y0"], b2["y0"], b3["y0"]):
@@ -380,7 +428,7 @@ TAIL_X = 0.6
 
 def tail_resistors(cell, rows):
     nmos_bars, pmos_bars = rows
-    for name, x1, tail_y, side in (("rtp", -TAIL_X - 4.0, pmos_bars["tail"], -1), ("rtn", TAIL_X, nmos_bars["tail"], 1)):
+    for name, x1, tail_y, side in (("rtp", -TAIL_X - SIZES["rtp"]["w"], pmos_bars["tail"], -1), ("rtn", TAIL_X, nmos_bars["tail"], 1)):
         size = SIZES[name]
         pcell(cell, "rppd", {"w": fmt(size["w"]), "l": fmt(size["l"]), "b": 0}, pya.DCplxTrans(x1, TAIL_BASE))
         low = TAIL_BASE - 0.28

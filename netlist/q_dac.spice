@@ -12,7 +12,7 @@ xr4p vo vo vc vc sg13_lv_pmos w=19.2u l=0.5u ng=2
 * high-q end level
 * The inv5 replica runs with gate and drain at vo, as in the core, into inv4 nmos fingers
 * that are held at vo too. Its source then settles at the vq that gives inv5 a fixed
-* fraction of the inv4 current, here 1/11 per finger or 0.10 for the whole devices.
+* fraction of the inv4 current, here 1/11 per finger or about 0.08 for the core's devices.
 xpa v5a gatea vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
 xr5a da vo v5a v5a sg13_lv_pmos w=44u l=1u ng=11
 xda da da vss vss sg13_lv_nmos w=2.6u l=0.5u ng=1
@@ -24,7 +24,7 @@ xla2 gatap ma vdd vdd sg13_lv_pmos w=4u l=2u
 xka gatap vdd cap_cmim w=32u l=32u  $ 1.5 pf keeps the loop near 10 mhz, below the comparator mirror pole
 
 * low-q end level
-* 5/2 per finger, 2.7 for the whole devices
+* 5/2 per finger, about 2.2 for the core's devices
 xpb v5b gateb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12  $ 50 mv across at ss and 1.08 v
 xr5b db vo v5b v5b sg13_lv_pmos w=8u l=1u ng=2
 xdb db db vss vss sg13_lv_nmos w=13u l=0.5u ng=5

@@ -37,8 +37,8 @@ def peak_frequency(tester, fcode, qcode):
 def core_roles(netlist):
     """Role and model of each device of the core, found by where it connects, since the schematic
     names its devices and the extracted core does not. Roles: inv1 (INV1, INV2), neutralization,
-    cross (INV3, INV4), shorted_n and shorted_p (INV5, INV6), mnf, mpf, floor and tail (the cross
-    pair's tail resistors). Dummies tied to a rail get none."""
+    cross (INV3, INV4), shorted_n and shorted_p (INV5, INV6), mnf, mpf, floor, gate_bias (MNF's gate
+    resistors) and tail (the cross pair's tail resistors). Dummies tied to a rail get none."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     if ".subckt biquad" not in text:
         raise MeasureError(f"{netlist} holds no biquad")
@@ -52,14 +52,18 @@ def core_roles(netlist):
         name = words[0].lower()
         drain, gate, source = (word.lower() for word in words[1:4])
         if model == "rppd":
-            # the floor resistors run from an output to an input; the others are the cross pair's tails
-            roles[name] = ("floor" if {drain, gate} & {"xp", "xn"} else "tail", model)
+            # the floor resistors run from an output to an input, the gate resistors from vcn; the others
+            # are the cross pair's tails
+            if {drain, gate} & {"xp", "xn"}:
+                roles[name] = ("floor", model)
+            else:
+                roles[name] = ("gate_bias" if "vcn" in (drain, gate) else "tail", model)
         elif gate in ("xp", "xn"):
             roles[name] = ("neutralization" if drain == source else "inv1", model)
         elif gate in ("outp", "outn"):
             shorted = "shorted_n" if model == "sg13_lv_nmos" else "shorted_p"
             roles[name] = (shorted if gate == drain or gate == source else "cross", model)
-        elif gate == "vcn":
+        elif gate in ("vcn", "gfp", "gfn"):
             roles[name] = ("mnf", model)
         elif gate == "vcp":
             roles[name] = ("mpf", model)

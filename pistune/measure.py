@@ -92,3 +92,26 @@ def level_between(first, second, target_dbc=-40.0):
         raise MeasureError(f"{low_dbc:.2f} and {high_dbc:.2f} dBc do not bracket {target_dbc:.1f} dBc")
     fraction = (target_dbc - low_dbc) / (high_dbc - low_dbc)
     return 10 ** ((low_db + fraction * (high_db - low_db)) / 20)
+
+
+def conductance_terms(voltage, current, order=5):
+    """Small-signal terms g1, g2 and g3 of a current against a voltage about zero, from a
+    least-squares polynomial fit of the given order over the whole sweep."""
+    voltage, current = _record(voltage, current, points=order + 2)
+    if order < 3:
+        raise MeasureError("a fit for g3 needs an order of at least 3")
+    if not (voltage.min() < 0 < voltage.max()):
+        raise MeasureError("the sweep must span both sides of zero")
+    coefficients = np.polynomial.polynomial.polyfit(voltage, current, order)
+    g1, g2, g3 = coefficients[1:4]
+    if g1 == 0:
+        raise MeasureError("no linear term in the fit")
+    return float(g1), float(g2), float(g3)
+
+
+def modulation_index(carrier, lower, upper):
+    """Relative swing of a gain that is modulated by a slow tone, from the carrier's phasor and the two
+    sidebands that the modulation puts beside it: each sideband of m cos is m/2 of the carrier."""
+    if abs(carrier) == 0:
+        raise MeasureError("no carrier")
+    return (abs(lower) + abs(upper)) / abs(carrier)

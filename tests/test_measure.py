@@ -84,3 +84,36 @@ def test_level_between_needs_a_bracket():
         measure.level_between((0.01, 0.01 * 10 ** (-46 / 20)), (0.012, 0.012 * 10 ** (-43 / 20)))
     with pytest.raises(measure.MeasureError):
         measure.level_between((0.01, 0.0), (0.02, 1e-4))
+
+
+def test_conductance_terms_known_polynomial():
+    volts = np.linspace(-0.24, 0.24, 49)
+    amps = 2e-3 * volts - 5e-4 * volts ** 2 + 3e-4 * volts ** 3 + 1e-5 * volts ** 5
+    g1, g2, g3 = measure.conductance_terms(volts, amps)
+    assert g1 == pytest.approx(2e-3, rel=1e-6)
+    assert g2 == pytest.approx(-5e-4, rel=1e-6)
+    assert g3 == pytest.approx(3e-4, rel=1e-6)
+
+
+def test_conductance_terms_refuses_bad_sweeps():
+    volts = np.linspace(0.01, 0.24, 24)
+    with pytest.raises(measure.MeasureError):
+        measure.conductance_terms(volts, volts)
+    with pytest.raises(measure.MeasureError):
+        measure.conductance_terms(np.linspace(-0.2, 0.2, 5), np.zeros(5))
+    garbled = np.linspace(-0.2, 0.2, 21)
+    current = garbled.copy()
+    current[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.conductance_terms(garbled, current)
+
+
+def test_modulation_index_of_known_am():
+    # a 200 MHz carrier whose amplitude swings 3 % at 2 MHz
+    window = np.arange(0, 1e-6, 50e-12)
+    wave = (1 + 0.03 * np.cos(2 * math.pi * 2e6 * window)) * np.cos(2 * math.pi * 200e6 * window)
+    lower, carrier, upper = measure.tone_phasors(window, wave, [198e6, 200e6, 202e6], 0, 0.5e-6)
+    assert measure.modulation_index(carrier, lower, upper) == pytest.approx(0.03, rel=1e-3)
+    assert measure.modulation_index(carrier, upper, lower) == pytest.approx(0.03, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.modulation_index(0, lower, upper)

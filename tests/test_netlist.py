@@ -57,3 +57,31 @@ def test_top_holds_only_the_blocks():
     models = sorted(_model(words) for words in found["pistune"])
     assert all(words[0].lower().startswith("x") for words in found["pistune"])
     assert models == sorted(BLOCKS)
+
+
+def test_core_roles_of_the_schematic():
+    from pistune import bench
+
+    roles = bench.core_roles(NETLIST / "biquad.spice")
+    assert roles["xmnfp"] == ("mnf", "sg13_lv_nmos") and roles["xmnfn"] == ("mnf", "sg13_lv_nmos")
+    assert roles["xrgp"] == ("gate_bias", "rppd") and roles["xrgn"] == ("gate_bias", "rppd")
+    assert roles["xrf0p"][0] == "floor" and roles["xrtp"][0] == "tail" and roles["xrtn"][0] == "tail"
+    assert roles["xm3n"][0] == "cross" and roles["xm5p"][0] == "shorted_p"
+
+
+def test_core_roles_by_connection(tmp_path):
+    from pistune import bench
+
+    # an extracted core names its devices by number, so the roles come from the nets alone
+    netlist = tmp_path / "biquad.spice"
+    netlist.write_text(".subckt biquad inp inn outp outn vcn vcp vc vq vss\n"
+                       "X7 xp gfp outp vss sg13_lv_nmos w=4u l=1u\n"
+                       "X8 gfn vcn vss rppd l=47u w=0.5u b=11\n"
+                       "X9 vt3 vc vss rppd l=0.5u w=8.9u\n"
+                       "X10 outp xp vss rppd l=50u w=0.5u\n.ends\n")
+    roles = bench.core_roles(netlist)
+    assert roles == {"x7": ("mnf", "sg13_lv_nmos"), "x8": ("gate_bias", "rppd"),
+                     "x9": ("tail", "rppd"), "x10": ("floor", "rppd")}
+    netlist.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(ValueError):
+        bench.core_roles(netlist)
