@@ -7,8 +7,12 @@ design or the reason for none, and the test or run that covers it. The
 identifiers R1 to R15 are those of the review of the plan. Cases C1 to C3 come
 from a second reading of the plan and were checked against the first-cut
 circuit. R16 to R27 come from the review of the first cut and of the revised
-plan that put INV1 to INV4 on a core rail, and R28 to R37 from the review
-of the revision for dynamic range and of the CI time. Figures quoted here come from the
+plan that put INV1 to INV4 on a core rail, R28 to R37 from the review
+of the revision for dynamic range and of the CI time, and R38 to R47 from
+the review of that revision's split and of the plan's second revision. R48
+to R52 come from a review by reading and hand calculation of the core with
+bootstrapped MNF gates, which took the place of the second revision's
+complementary Rf. Figures quoted here come from the
 sign-off benches on the whole macro, with the core extracted from its layout
 and the other blocks as schematics, unless a row says otherwise; the runs are
 named in the README and in the review sweep below. Each row quotes the run
@@ -314,7 +318,8 @@ Findings
        overdrive. Overdrive table and the output node's conductance against
        offset at tt and ss (``make point``, datasheet); three attempts on
        MNF's overdrive and the core's width (doc/failures.rst), best 32.91 dB
-       on the schematic, none kept. Open: dr stays in ``signoff/pending``.
+       on the schematic, none kept. Closed by R38 to R41: dr 43.17 dB on the
+       extracted core (CI run of the README).
    * - R29
      - The dr bench extrapolates the -40 dBc level from 2 mV of input, where
        IM3 is -27.6 dBc, the gain 0.5 dB compressed and the slope 2.6.
@@ -322,8 +327,9 @@ Findings
      - Two input levels that bracket -40 dBc, interpolated in dB, both
        printed.
      - dr bench: the first level is 1 mV, the next the slope-2 prediction
-       of -40 dBc times or over 1.4, at most four levels, and both
-       bracketing levels' IM3 are printed. Met: in CI of 400a7ec (extracted
+       of -40 dBc times or over 1.4, and while neither end lies within
+       1.5 dB of -40 dBc the level interpolated between them replaces one,
+       at most five levels; both bracketing levels' IM3 are printed. Met: in CI of 400a7ec (extracted
        core, tt) 0.633 mV of input gives -45.40 dBc and 1 mV -37.89 dBc,
        and -40 dBc lies between them at 12.89 mV rms per tone.
    * - R30
@@ -376,7 +382,8 @@ Findings
        raised only as far as ss allows.
      - dr bench on each attempt, recorded in ``doc/failures.rst``. The split
        moved the lever from vc to Rf: three attempts, 30.70, 30.81 and
-       32.91 dB on the schematic. Open.
+       32.91 dB on the schematic. Closed with vc unchanged by the
+       bootstrapped MNF (R39, R40).
    * - R34
      - The INV1 replica's feed device xrf has 0.164 V across it at ss, and
        64 mV at vc 1.016 V, where it loses about 25 % of its current and vc
@@ -425,6 +432,152 @@ Findings
        -60.11 / -61.79 dBc at tt / ss / ff, after the followers were taken
        to 200 uA (doc/failures.rst); share of the filter's IM3 in the split
        -85.9 dBc. Met.
+   * - R38
+     - The split's shares are projections onto the total. INV3 and INV4 with
+       their tails lie at right angles to Rf at 0.45 of its magnitude, so
+       linearizing Rf alone buys about 4 dB (32.6 dB with an ideal Rf).
+     - serious
+     - The split prints each group's magnitude and phase beside its share.
+       Rf and the cross pair are changed together: MNF's gates follow its
+       terminals, and the tails are cut to 0.45 of their resistance so that
+       their compression balances what the bootstrapped Rf leaves.
+     - ``make split`` on ef33137 (extracted core, tt, 3.916 mV in, 55.12 mV
+       rms per tone, -42.12 dBc at 197 MHz): Rf -30.31 dBc at 50.0 degrees
+       against the total, INV1 and INV2 -38.71 dBc at -112.0, INV3 and INV4
+       with their tails -36.33 dBc at -112.5, the rails -46.06 at 109.2,
+       INV5 and INV6 -50.74 at -89.2, the buffer -60.43 at -7.0; 3.5 % of
+       the core's product unexplained by the groups, 2.5 % by the whole
+       core replayed. The dynamic range rests on that balance. Met (dr).
+   * - R39
+     - Holding the outputs' common mode gains at most 2.1 dB, and the mixing
+       acts through the inputs' common mode too.
+     - serious
+     - No common-mode loop. Each MNF gate takes V_CN through 300 kohm and
+       follows about 0.8 of its own output and 0.1 of the other through MIM
+       coupling, so its overdrive holds against the terminals' mean from
+       about 0.3 MHz up.
+     - ``rf_fit`` at tt (bench outside CI, ``make point``): the swing of g1
+       that a 20 mV common-mode tone causes, and the even term per half,
+       with and without the gate network (figures in R41).
+   * - R40
+     - The tails' compression partly cancels Rf's expansion, so removing them
+       with today's Rf loses 3.3 dB, while with a linear Rf the tail-less
+       pair gives 42.6 dB.
+     - serious
+     - Taken differently: the tails stay at 0.45 of their resistance (8.9 um
+       wide) against the bootstrapped Rf, on vc, with no rail of their own;
+       their compression still holds large kicks.
+     - dr bench: 43.17 dB at tt on the extracted core (CI run of the
+       README). ``make kick`` (bench ``kick``, 2 ns differential input
+       kicks of 0.1, 0.5 and 1 V with the 27 C codes, extracted core): at ss
+       -40 C, ss 0 C and ff -40 C every kick has died below 0.1 uV 700 ns
+       after it, from peaks of 0.32 to 0.75 V at the core. Met.
+   * - R41
+     - A single triode NMOS at a fixed gate is modulated by its terminals'
+       common mode (-10.4 % of g1 per 20 mV at 0.37 V), and a complementary
+       pair needs the outputs near 0.45 V or more.
+     - serious
+     - Not the complementary pair: at ss every rail tops out near 0.93 V and
+       the outputs sit at 0.40 V, where MPF cannot conduct with its gate at
+       vss. MNF's gate follows its terminals in place of it (R39).
+     - ``rf_fit`` at tt, the trimmed codes and the real f0 DAC, outputs at
+       cm +- v/2 and inputs at cm: at DC, where the network does not act,
+       g2/g1 -3.81 /V per half and g1 -15.1 % per +20 mV; at 2 and 400 MHz
+       g2/g1 1.59 /V against 3.80 with the gates on V_CN, and g1 swings
+       2.42 and 1.78 % per 20 mV of common mode against 10.9 and 11.9 %.
+       Open against the plan's 0.3 /V and 1 %, in the review_sweep row.
+   * - R42
+     - With the 1.2 V codes held at tt, Q moves from 34.9 at 1.08 V to 8.2 at
+       1.32 V and f0 from 181 to 213 MHz.
+     - serious
+     - Cause found (doc/failures.rst, Q against vdd): the constant-gm
+       reference's current rises 13 % over the supply range through its PMOS
+       mirror, which lifts vc, V_CN and vq, and the Q DAC's levels sag at
+       1.08 V. Not fixed; the rails are unchanged.
+     - ``make records`` (Q against vdd in ``doc/records.rst``), and a scratch
+       netlist with every PMOS on pbias fed from an ideal 1.2 V (f0 192.5 to
+       202.8 MHz, Q 41.6 to 9.10). Not made worse. Open.
+   * - R43
+     - Raising the outputs' common mode lifts every tap of the f0 string and
+       takes its source out of saturation at ss.
+     - serious
+     - Not applicable: the common mode is not raised (0.368 V at tt and
+       0.397 V at ss, ``make point``).
+     - f0_step and f0_monotonic met at every corner (CI run); the f0 codes
+       trim at 24 / 52 / 8.
+   * - R44
+     - A cross-pair rail near 1.0 V cannot be regulated at ss.
+     - serious
+     - Not applicable: INV3 and INV4 stay on vc with their tails.
+     - Rows q and q_mismatch met at ss on the extracted core (CI run).
+   * - R45
+     - With a raised common mode INV5's PMOS loses its overdrive at ss.
+     - serious
+     - The common mode is not raised. INV5 and INV6 are 0.875 of the
+       replica's finger width, which brings the ss trim to Q code 23.
+     - ``make point``: INV5's PMOS has 0.278 V of overdrive at tt and 0.116 V
+       at ss (the 0.2 V budget of R26 stays missed at ss, in the
+       review_sweep row).
+   * - R46
+     - V_CN and V_CP are not AC grounds for a complementary pair's gates.
+     - serious
+     - Not applicable in that form: MNF's gate is meant to follow its
+       terminals here, and 300 kohm separates it from V_CN and the DAC.
+     - ``rf_fit`` with the real f0 DAC, at 2 and 400 MHz (R41).
+   * - R47
+     - Scaling Co for noise at the plan's rate takes the macro over 6 mW, or
+       over 7.5 mW for the complementary realization.
+     - serious
+     - No scaling was needed: the dr bench splits the noise by part.
+     - dr bench on the extracted core at tt (CI run): 428.2 uV rms, Rf
+       51.6 %, INV1 30.1 %, cancelling network 11.5 %, sources 6.3 %; power
+       4.52 mW. Met.
+   * - R48
+     - On the extracted core of the first drawing (attempt 2) the ss trim
+       failed at f0 code 59 and Q code 31 with Q = 5.74. Each output sees
+       about 0.6 pF more through the gate network, and MNF's gate to source
+       capacitance feeds about 0.06 pF of the output into the input.
+     - serious
+     - Co's MIM cut from 22 to 11 um square (attempt 3); MIM to cancel the
+       feedback was tried and not taken, since it widened the spread of Q
+       codes between ss and ff (doc/failures.rst).
+     - Rows f0 and q at every corner on the extracted core (CI run): f0
+       codes 24 / 52 / 8 and Q codes 13 / 23 / 8. The coupling stays at
+       0.912 at ss (review sweep), open with R32.
+   * - R49
+     - On the schematic of attempt 2 the eight mismatch dies at tt spread
+       over f0 codes 17 to 34 and Q codes 8 to 20, against 19 to 26 and 15
+       to 18 before, which would take dies at ss and ff past the ends.
+     - serious
+     - Attempt 3 cut the loss to cancel. The mismatch trims were run at ss
+       and ff too.
+     - Rows f0_mismatch and q_mismatch at tt (CI run): f0 codes 15 to 31
+       and Q codes 9 to 20 on the extracted core. Mismatch trims at ss and
+       ff below.
+   * - R50
+     - Start-up is slower through the gates' 0.57 us time constant, and the
+       start-up bench did not watch the gate nets.
+     - minor
+     - gfp and gfn are among the start-up bench's nodes; its first record is
+       9 us long.
+     - Row core_startup met (CI run), 5.40 to 7.40 us against 10 us; the
+       plan's 5 us is missed, in the review_sweep row.
+   * - R51
+     - Rf alone misses the plan's budgets, and the bootstrap weakens at a
+       narrower tone spacing (at 200 kHz the gate follows at 0.58 and 54
+       degrees), so the dynamic range rests on Rf's residual against the
+       tails.
+     - minor
+     - Budgets kept and reported as missed (R41). The datasheet gives the
+       tone spacing of its dynamic range, 2 MHz.
+     - Datasheet; dr bench.
+   * - R52
+     - The Q DAC's comment gave the ratio of its replicas as 0.10 for the
+       whole devices, about 0.08 with the narrower INV5; the largest f0 step
+       (1.445 %) misses the plan's 1.4 %.
+     - minor
+     - Comment mended; the step stays in the review_sweep row.
+     - f0_step met at every corner (CI run, 1.445 % at tt).
 
 Schematic and extraction
 ------------------------
