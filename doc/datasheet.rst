@@ -9,7 +9,9 @@ Transresistance Amplifiers, Section II). INV1 to INV4 run from a core rail
 whose current comes from a constant-gm reference on rppd, so that their
 transconductance follows 1/R. A 6-bit rppd string DAC fed from the same
 reference sets the overdrive of the triode feedback devices, so f0 follows
-1/(R·C) at every code. Q is raised to 10 by conductance cancellation
+1/(R·C) at every code. The gate of each feedback NMOS takes that voltage
+through 300 kohm and follows its own output through MIM coupling, so that
+its conductance does not move with the mean of its terminals. Q is raised to 10 by conductance cancellation
 between cross-coupled and self-shorted inverters; a 5-bit DAC sets the
 supply of the self-shorted pair through a regulated rail. The output leaves
 through AC-coupled PMOS super followers.
@@ -52,12 +54,13 @@ same pins.
 Results
 -------
 
-From ``.ci/run`` on a clean clone of commit 400a7ec, with the core extracted
+From ``.ci/run`` on a clean clone of commit 8811b66, with the core extracted
 from its layout and the other blocks as schematics; every figure is from the
 transistors but the model's error, which compares the compiled Verilog-A
 model with them. Each row holds at every corner named, tt at 1.2 V and 27 C,
-ss at 1.08 V and -40 C, ff at 1.32 V and 85 C, with trims at 27 C. The
-dynamic range is the one row missed, analysed in ``doc/failures.rst``.
+ss at 1.08 V and -40 C, ff at 1.32 V and 85 C, with trims at 27 C. Every row
+of the specification is met; the stretch row for Q at -40 and 85 C is missed
+at ff and -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -69,128 +72,179 @@ dynamic range is the one row missed, analysed in ``doc/failures.rst``.
      - Status
    * - f0 after trim, tt / ss / ff at 27 C
      - 197 to 203 MHz
-     - 198.80 / 198.81 / 199.48 MHz at f0 codes 23 / 50 / 6
+     - 198.42 / 200.31 / 201.76 MHz at f0 codes 24 / 52 / 8
      - met
    * - f0 after trim, 8 mismatch dies at tt
      - 197 to 203 MHz
-     - 198.82 to 200.71 MHz
+     - 198.75 to 201.61 MHz at f0 codes 15 to 31
      - met
    * - Q after trim, tt / ss / ff
      - 8 to 12
-     - 10.26 / 10.12 / 10.96 at Q codes 17 / 26 / 12
+     - 9.74 / 9.74 / 10.59 at Q codes 13 / 23 / 8
      - met
    * - Q after trim, 8 mismatch dies
      - 8 to 12
-     - 9.46 to 10.07
+     - 9.73 to 10.38 at Q codes 9 to 20
      - met
    * - Q at 0 and 70 C with the 27 C codes
      - 5 to 30
-     - 8.45 to 13.16
+     - 7.52 to 14.26
      - met
    * - ringing fall after a step, 0 and 70 C
      - at least 20 dB
-     - 51.5 to 57.4 dB
+     - 48.5 to 56.5 dB
      - met
    * - Q at -40 and 85 C (stretch)
      - 5 to 30
-     - 7.72 to 19.03
-     - met
+     - 6.79 to 33.51 (33.51 at ff, -40 C)
+     - missed
    * - largest f0 step, tt / ss / ff
      - at most 1.5 %
-     - 1.423 / 1.352 / 1.375 %
+     - 1.445 / 1.364 / 1.395 %
      - met
    * - smallest f0 step (monotonic)
      - at least 0
-     - 1.076 / 1.215 / 0.943 %
+     - 1.087 / 1.220 / 0.950 %
      - met
    * - model f0 error over the f0 codes
      - at most 3 %
-     - 0.076 / 0.13 / 0.053 %
+     - 0.080 / 0.134 / 0.054 %
      - met
-   * - dynamic range at tt
+   * - dynamic range at tt, tones at 199 and 201 MHz
      - at least 40 dB
-     - 29.44 dB (noise 434.6 uV rms, 12.89 mV rms per tone at -40 dBc)
-     - missed
+     - 43.10 dB (noise 428.2 uV rms, 61.19 mV rms per tone at -40 dBc)
+     - met
    * - power at tt
      - at most 7.5 mW
-     - 4.43 mW
+     - 4.52 mW
      - met
    * - selectivity, tt / ss / ff and 4 dies
      - at least 20 dB
-     - 22.82 / 23.23 / 23.35 dB, dies 22.11 to 22.61 dB
+     - 22.36 / 22.90 / 22.83 dB, dies 22.40 to 22.78 dB
      - met
    * - lowest loop phase margin
      - at least 45 deg
-     - 58.5 to 60.3 deg
+     - 58.5 to 59.6 deg
      - met
    * - start-up of the reference and rails
      - at most 10 us
-     - 1.314 to 1.879 us
+     - 1.343 to 4.448 us
      - met
    * - start-up of the core, 0 and 70 C
      - at most 10 us
-     - 1.672 to 2.229 us
+     - 5.404 to 7.398 us
      - met
    * - f0 drift 0 to 70 C (stretch)
      - at most 12 %
-     - -1.77 to 0.84 %
+     - -1.75 to 0.81 %
      - met
+
+The dynamic range is specified with the tones 2 MHz apart. The feedback
+NMOS's gate network follows from about 0.3 MHz up, so at a spacing much
+below 2 MHz the gate follows less (0.58 of the way at 200 kHz, by hand from
+its time constant) and the figure is not claimed there.
 
 Linearity and operating point
 -----------------------------
 
-The benches below run outside CI on commit d3654e6, with the core extracted
-from its layout and the other blocks as schematics, at 27 C and the codes
-that each corner trims to: f0 code 23 and Q code 17 at tt, 50 and 26 at ss
-1.08 V.
+The benches below run outside CI on commit ef33137, the present sizing, with
+the core extracted from its layout and the other blocks as schematics, at
+27 C and the codes that each corner trims to: f0 code 24 and Q code 13 at
+tt, 52 and 23 at ss 1.08 V.
 
 IM3 by device role (``make split``, bench ``im3_split`` at tt). Two tones of
-0.886 mV at 199 and 201 MHz give 12.99 mV rms per tone at the output and
-IM3 of -39.85 dBc at 197 MHz. Each group of devices is replayed alone with
-the core's pins of that run, and its nonlinear current is taken to the
-output through the filter's transimpedance; the share is the part of the
-total along its phase.
+3.916 mV at 199 and 201 MHz give 55.12 mV rms per tone at the output and
+IM3 of -42.12 dBc at 197 MHz (-44.32 dBc at 203 MHz). Each group of devices
+is replayed alone with the core's pins of that run, and its nonlinear
+current is taken to the output through the filter's transimpedance. The
+magnitude is the group's product alone, the phase is its angle against the
+output's own product, and the share is the part of the total along that
+phase. Rf now holds MNF's gate network too.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
      - IM3 alone (dBc)
+     - Phase (deg)
      - Share (%)
-   * - Rf: MNF, MPF and the floor resistor RF0
-     - -39.95
-     - 90
+   * - Rf: MNF with its gate network, MPF and the floor resistor RF0
+     - -30.31
+     - 50.0
+     - 250.0
    * - INV1 and INV2
-     - -57.63
-     - 7.7
+     - -38.71
+     - -112.0
+     - -55.4
    * - INV3 and INV4 with their tails
-     - -46.85
-     - -1.4
+     - -36.33
+     - -112.5
+     - -74.4
    * - INV5 and INV6
-     - -61.57
-     - 1.4
-   * - the rails' ripple (vc, vq, vcn, vcp) through the groups
-     - -67.61
-     - 1.1
-   * - output buffer
-     - -85.85
-     - 0.4
-   * - neutralization
-     - -84.57
+     - -50.74
+     - -89.2
      - 0.5
+   * - the rails' ripple (vc, vq, vcn, vcp) through the groups
+     - -46.06
+     - 109.2
+     - -20.9
+   * - output buffer
+     - -60.43
+     - -7.0
+     - 12.0
+   * - neutralization
+     - -62.27
+     - -148.1
+     - -8.3
    * - MIM capacitors
-     - -91.21
-     - 0.2
+     - -76.00
+     - 110.0
+     - -0.7
    * - rest, the difference to the output's own product
-     - -72.43
-     - 0.0
+     - -72.42
+     - 167.6
+     - -3.0
 
-The groups' currents, summed, leave 2.4 % of the core's own product at
-197 MHz unexplained (1.8 % at 203 MHz), and the whole core replayed at once
-2.3 % (1.8 %). With the pins' common mode removed, Rf alone falls to about -51 dBc
-(a scratch replay of the same split on 9d5140f): most of its IM3 is MNF's
-second-order term mixing the outputs' even-order common mode near 2 and
-400 MHz.
+The groups nearly cancel: Rf's product, 12 dB above the total, is met by
+those of INV1 and of the cross pair with its tails about 160 degrees away.
+The groups' currents, summed, leave 3.5 % of the core's own product at
+197 MHz unexplained (13.0 % at 203 MHz, where the product is smaller), and
+the whole core replayed at once 2.5 % (9.8 %).
+
+The feedback element alone (``make point``, bench ``rf_fit`` at tt), both
+halves of MNF with its gate network, MPF and RF0, with the real f0 DAC and
+the macro at the trimmed codes around it: its outputs at cm +- v/2 and its
+inputs at cm (0.368 V), against the same element with MNF's gates on V_CN.
+At DC the network does not act. The even term is that of one half, g1 is
+per half and the swing is that of g1 under a 20 mV common-mode tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bootstrapped
+     - Gates on V_CN
+   * - g1 at DC (mS)
+     - 0.5989
+     - 0.5989
+   * - g2/g1 at DC (1/V)
+     - -3.961
+     - -3.962
+   * - g1 per +20 mV of common mode at DC (%)
+     - -15.63
+     - -15.63
+   * - g2/g1 from two tones of 20 mV per half, at 2 MHz (1/V)
+     - 1.572
+     - 3.966
+   * - g2/g1 at 400 MHz (1/V)
+     - 1.575
+     - 3.960
+   * - swing of g1, 20 mV common mode at 2 MHz (%)
+     - 2.62
+     - 11.45
+   * - swing of g1, 20 mV common mode at 400 MHz (%)
+     - 1.99
+     - 12.50
 
 Overdrive (vgs - vth) and margin beyond saturation (vds - vdsat) of each
 role, the mean over its fingers (``make point``, bench ``core_point``). MNF
@@ -205,43 +259,43 @@ is a triode resistor; its negative margin is by design.
      - ss overdrive (V)
      - ss margin (V)
    * - INV1 NMOS
-     - 0.049
-     - 0.232
-     - 0.029
-     - 0.272
+     - 0.051
+     - 0.234
+     - 0.030
+     - 0.273
    * - INV1 PMOS
-     - 0.094
-     - 0.330
-     - 0.079
-     - 0.374
-   * - MNF
-     - 0.145
-     - -0.171
-     - 0.198
-     - -0.200
-   * - INV3 NMOS
-     - 0.067
-     - 0.213
-     - 0.052
-     - 0.254
-   * - INV3 PMOS
-     - 0.101
-     - 0.318
      - 0.092
-     - 0.358
+     - 0.329
+     - 0.078
+     - 0.373
+   * - MNF
+     - 0.147
+     - -0.172
+     - 0.205
+     - -0.205
+   * - INV3 NMOS
+     - 0.077
+     - 0.219
+     - 0.059
+     - 0.258
+   * - INV3 PMOS
+     - 0.109
+     - 0.321
+     - 0.100
+     - 0.361
    * - INV5 NMOS
-     - 0.129
-     - 0.203
-     - 0.115
-     - 0.240
+     - 0.128
+     - 0.205
+     - 0.113
+     - 0.242
    * - INV5 PMOS
-     - 0.233
-     - 0.364
-     - 0.097
-     - 0.349
+     - 0.278
+     - 0.380
+     - 0.116
+     - 0.359
 
-The pins at tt: vc 0.852 V, vq 0.953 V, vcn 0.793 V, the outputs 0.366 V; at
-ss: vc 0.916 V, vq 0.891 V, vcn 0.923 V, the outputs 0.396 V. INV2, INV4
+The pins at tt: vc 0.852 V, vq 1.000 V, vcn 0.796 V, the outputs 0.368 V; at
+ss: vc 0.916 V, vq 0.911 V, vcn 0.932 V, the outputs 0.397 V. INV2, INV4
 and INV6 match INV1, INV3 and INV5.
 
 Admittance of the output node at 200 MHz with the outputs held at a
@@ -256,35 +310,51 @@ differential offset (same bench), the conductance G and its rise:
      - ss G (mS)
      - ss rise (%)
    * - 0
-     - 0.1837
+     - 0.1921
      - 0
-     - 0.1807
+     - 0.1973
      - 0
    * - 10
-     - 0.1853
-     - 0.90
-     - 0.1822
-     - 0.83
+     - 0.1931
+     - 0.55
+     - 0.1982
+     - 0.49
    * - 20
-     - 0.1903
-     - 3.60
-     - 0.1866
-     - 3.31
+     - 0.1963
+     - 2.19
+     - 0.2011
+     - 1.95
    * - 30
-     - 0.1986
-     - 8.10
-     - 0.1941
-     - 7.44
+     - 0.2016
+     - 4.94
+     - 0.2060
+     - 4.40
    * - 50
-     - 0.2250
-     - 22.50
-     - 0.2180
-     - 20.67
+     - 0.2186
+     - 13.82
+     - 0.2215
+     - 12.30
 
-The susceptance moves from 0.0513 to 0.0464 mS at tt and 0.0625 to 0.0434
+The susceptance moves from 0.0616 to 0.0595 mS at tt and 0.0377 to 0.0203
 mS at ss over the same offsets. The output buffer's schematic alone (bench
-``buffer_tones``, 50 mV rms per tone at the output) gives -61.70 dBc at tt,
--60.11 at ss and -61.79 at ff, with a gain of -0.34, -0.48 and -0.29 dB.
+``buffer_tones``, 50 mV rms per tone at the output) gives -61.70 dBc at tt
+with a gain of -0.34 dB; it is unchanged.
+
+Large input kicks (``make kick``, bench ``kick``): a differential pulse of
+2 ns at the input with the 27 C codes, at the run's temperature. Every kick
+has died below 0.1 uV at the core's outputs 700 to 750 ns after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak at the core, 0.1 / 0.5 / 1 V kick
+   * - ss, 1.08 V, -40 C (codes 52, 23)
+     - 0.330 / 0.732 / 0.751 V
+   * - ss, 1.08 V, 0 C
+     - 0.316 / 0.722 / 0.744 V
+   * - ff, 1.32 V, -40 C (codes 8, 8)
+     - 0.422 / 0.642 / 0.665 V
 
 Trim procedure
 --------------
@@ -344,7 +414,7 @@ fits the coefficients by least squares (ln f0 over the f0 sweep, 1/Q over
 both sweeps at once), simulates the compiled model over the same f0 sweep and
 prints the largest f0 error.
 
-.. list-table:: Model coefficients fitted in CI of 400a7ec
+.. list-table:: Model coefficients fitted in CI of 8811b66
    :header-rows: 1
 
    * - Corner
@@ -354,23 +424,23 @@ prints the largest f0 error.
      - A
      - f0 error
    * - tt
-     - 19.2163, 0.3941, -0.0290, -0.0015
-     - 0.1882, -0.2144, 0.0001
-     - 0.2582, -0.0042
-     - 21.85
-     - 0.076 %
+     - 19.2025, 0.3991, -0.0301, -0.0015
+     - 0.1367, -0.1900, -0.0010
+     - 0.2705, -0.0146
+     - 20.90
+     - 0.080 %
    * - ss
-     - 18.8689, 0.4107, -0.0141, -0.0043
-     - -0.0738, -0.1172, 0.0075
-     - 0.4020, -0.0264
-     - 22.56
-     - 0.13 %
+     - 18.8476, 0.4139, -0.0147, -0.0046
+     - -0.1618, -0.1034, 0.0053
+     - 0.4486, -0.0486
+     - 28.71
+     - 0.134 %
    * - ff
-     - 19.4041, 0.3659, -0.0343, -0.0015
-     - 0.2253, -0.2346, -0.0065
-     - 0.1826, -0.0019
-     - 18.80
-     - 0.053 %
+     - 19.3932, 0.3702, -0.0354, -0.0015
+     - 0.1952, -0.2044, -0.0070
+     - 0.1881, -0.0096
+     - 16.44
+     - 0.054 %
 
 Curves
 ------
@@ -397,11 +467,14 @@ schematics.
 
 .. figure:: plots/two_tones.png
 
-   Output lines with two tones of 1 mV input at 199 and 201 MHz at tt, from
-   the dr bench, fitted at the odd MHz over one period of the 2 MHz
-   spacing. This level gives IM3 of -37.89 dBc, the nearer of the bench's
-   two levels to -40 dBc (the other, 0.633 mV, gives -45.40 dBc).
+   Output lines with two tones of 4.086 mV input at 199 and 201 MHz at tt,
+   from the dr bench, fitted at the odd MHz over one period of the 2 MHz
+   spacing. This level gives IM3 of -41.35 dBc, the nearest of the bench's
+   three levels to -40 dBc (the others, 1 mV and 5.483 mV, give -63.71 and
+   -35.05 dBc).
 
 .. figure:: biquad_layout.png
 
-   Layout of the core, 110 x 126 um.
+   Layout of the core, 110 x 125 um. MNF's gate capacitors lie over the
+   transistor bands and its 300 kohm gate resistors beside the capacitor
+   array.

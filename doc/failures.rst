@@ -612,8 +612,9 @@ Attempt 2: attempt 1 with INV5 and INV6 at 0.875 of their width
    (Q = 5.74), and trimmed at Q code 12 at ff. On the exploration bench the
    extracted core at ss needs vq of 0.70 V for Q = 10 against 0.90 V on the
    schematic: INV5 sits near threshold at ss, so the wiring's usual loss
-   costs more vq than before (0.90 against 0.98 V for the core of
-   30e99cc), and the Q DAC's high-Q end at ss is 0.86 V. Not kept.
+   costs more vq than before (for the core of 30e99cc, 0.90 V extracted
+   against 0.98 V on the schematic), and the Q DAC's high-Q end at ss is
+   0.86 V. Not kept.
 
 Attempt 3: attempt 2 with Co's MIM at 11 um square
    The extra capacitance of the gate network is taken back out of Co's MIM
@@ -627,7 +628,11 @@ Attempt 3: attempt 2 with Co's MIM at 11 um square
    to cancel the feedback through MNF's gate, raised vq at tt by 0.12 V on
    the exploration bench but widened the spread of the Q codes between ss
    and ff (31 and 1 on the extracted netlist), so they were not taken.
-   Drawn and kept; its figures are those of the README.
+   The dr bench gives 40.08 dB on the schematic at tt (458.0 uV, 46.22 mV
+   per tone, codes 20 and 7 of its own trim) and 43.10 dB on the
+   extracted core, where the trims land at f0 codes 24, 52 and 8 and Q codes
+   13, 23 and 8 at tt, ss and ff (CI of 8811b66). Drawn and kept; its
+   figures are those of the README.
 
 The dr bench's bracket was too wide to interpolate
    Near the cancellation the IM3 no longer rises at a slope of 2: the first
@@ -637,7 +642,8 @@ The dr bench's bracket was too wide to interpolate
    while neither end of the bracket lies within 1.5 dB of -40 dBc, the
    level interpolated between the two replaces one end, up to five levels
    in all. On the extracted core of attempt 3 the third level (4.086 mV,
-   -41.35 dBc) gives a tone 0.07 dB from that of a fifth at -40.02 dBc.
+   -41.35 dBc) ends the search at 43.10 dB (CI of 8811b66), and a run that
+   went on to a fifth level at -40.02 dBc gave 43.17 dB.
 
 Start-up slower with the gate network
    MNF's gates reach V_CN through 300 kohm and about 1.9 pF, a time
@@ -663,14 +669,7 @@ Q against vdd
    rejection of the reference mirror for f0, and the Q DAC's headroom at
    low supply for Q. Not fixed: every row trims at its own supply.
 
-Open failures
--------------
-
-The figures below come from ``.ci/run`` on a clean clone of commit 400a7ec,
-with the core extracted from its layout and the other blocks as schematics,
-unless a run is named.
-
-Dynamic range of 30 dB
+Dynamic range of 30 dB, closed
    Attempt 1 of the revision on the core rail gave 27.1 dB at tt (sign-off
    run of 3f83b17): 445 uV rms of noise, -40 dBc IM3 at 10.1 mV rms per
    tone. Attempt 2, the rebalance of INV3 to INV6 against the common mode,
@@ -688,13 +687,30 @@ Dynamic range of 30 dB
    -45.40 dBc at 0.633 mV and -37.89 dBc at 1 mV of input. The rest of 10 dB needs the outputs' common mode held near 2
    and 400 MHz, so that MNF's even term has nothing to mix with, and a
    wider overdrive for MNF, which needs a rail with less drop for the f0
-   string at ss. Not fixed: the row stays open with this analysis.
+   string at ss. Closed by the second revision (above): 43 dB on the
+   extracted core at tt, with neither a common-mode loop nor a wider
+   overdrive, since the bootstrapped gate takes the common mode out of
+   MNF's overdrive.
+
+Open failures
+-------------
+
+The figures below come from ``.ci/run`` on a clean clone of the commit
+named in each entry, with the core extracted from its layout and the other
+blocks as schematics.
 
 Q rail inner loop at fast transistors and slow passives
    At ff with wcs passives, 1.32 V and 27 C, the Q rail's inner loop keeps
    45.7 degrees at Q code 0 (crossing run of d3654e6), inside the 45 degree row but under the 55
    degree budget, since the low-Q end of the wider Q window asks vq for
    about 1.14 V. Not fixed.
+
+Q of 33.5 at ff and -40 C with the 27 C codes
+   The stretch row for Q at -40 and 85 C reads 33.51 at ff, 1.32 V and
+   -40 C (CI of 8811b66, extracted core), against 7.72 to 19.03 before the
+   second revision; the ringing there still falls 22.0 dB. The plan's
+   budget for those temperatures, 1/Q above 0.02, holds (0.030). The cause
+   was not analysed. Not fixed: the row gates nothing.
 
 Feedback PMOS carries little of gf
    MPF carries about 0.1 % of gf, since its source sits at the trip point and

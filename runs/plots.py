@@ -68,17 +68,33 @@ def steps(source, target, run):
     save(figure, target, "steps.png", run)
 
 
+def nearest_level(folder, settle, window):
+    """The dr bench's two-tone record whose IM3 lies nearest -40 dBc, and its input in uV."""
+    records = sorted(folder.glob("tones_*uv.txt"))
+    if not records:
+        sys.exit(f"plots: no two-tone records in {folder}")
+    best = None
+    for path in records:
+        data = table(path)
+        low, high, below, above = measure.tone_amplitudes(data[:, 0], data[:, 1], (199e6, 201e6, 197e6, 203e6),
+                                                          settle, settle + window)
+        distance = abs(20 * np.log10(max(below, above) / min(low, high)) + 40)
+        if best is None or distance < best[0]:
+            best = (distance, data, int(path.stem.split("_")[1].removesuffix("uv")))
+    return best[1], best[2]
+
+
 def spectrum(source, target, run, settle=100e-9, window=500e-9):
     # the record spans one period of the 2 MHz spacing, so the lines are fitted at the odd MHz
     # where the tones and their products fall rather than read from FFT bins between them
-    data = table(source / "spec" / "dr" / "tt" / "tester" / "tones_1000uv.txt")
+    data, microvolts = nearest_level(source / "spec" / "dr" / "tt" / "tester", settle, window)
     lines = np.arange(189e6, 212e6, 2e6)
     amplitudes = np.array(measure.tone_amplitudes(data[:, 0], data[:, 1], lines, settle, settle + window))
     level = 20 * np.log10(np.maximum(amplitudes / np.sqrt(2), 1e-12))
     figure, axes = plt.subplots(figsize=SIZE)
     axes.vlines(lines / 1e6, -160, level, linewidth=2)
     axes.set(xlabel="frequency (MHz)", ylabel="output per line (dBV rms)", ylim=(-160, 0),
-             title="two tones of 1 mV input at 199 and 201 MHz, tt")
+             title=f"two tones of {microvolts / 1e3:.3f} mV in at 199 and 201 MHz, tt")
     axes.grid(alpha=0.3)
     save(figure, target, "two_tones.png", run)
 

@@ -1,6 +1,6 @@
 # pistune
 
-pistune is a trimmed 200 MHz bandpass filter macro for the IF strip of a receiver, on IHP SG13G2 at 1.2 V. The core is a pseudo-differential Rm-C biquad built from CMOS inverters, after Lu, Wu and Tsai (Design Techniques for VHF/UHF High-Q Tunable Bandpass Filters Using Simple CMOS Inverter-Based Transresistance Amplifiers, Section II). INV1 to INV4 run from a regulated core rail whose current comes from a constant-gm reference on rppd, so their transconductance follows 1/R and not the supply or the threshold. A 6-bit rppd string DAC, fed from the same reference, trims f0 through the overdrive of the triode feedback devices, so f0 follows 1/(R·C) at every code. Q is raised to 10 by conductance cancellation between cross-coupled and self-shorted inverters, and a 5-bit DAC trims it through a regulated rail that sets the ratio of the self-shorted inverters' current to the cross-coupled ones'. The macro ships with a Python trim procedure that drives ngspice as a production tester would.
+pistune is a trimmed 200 MHz bandpass filter macro for the IF strip of a receiver, on IHP SG13G2 at 1.2 V. The core is a pseudo-differential Rm-C biquad built from CMOS inverters, after Lu, Wu and Tsai (Design Techniques for VHF/UHF High-Q Tunable Bandpass Filters Using Simple CMOS Inverter-Based Transresistance Amplifiers, Section II). INV1 to INV4 run from a regulated core rail whose current comes from a constant-gm reference on rppd, so their transconductance follows 1/R and not the supply or the threshold. A 6-bit rppd string DAC, fed from the same reference, trims f0 through the overdrive of the triode feedback devices, so f0 follows 1/(R·C) at every code. Each feedback NMOS takes its gate voltage from the DAC through 300 kohm and follows its own output through MIM coupling, so that its conductance does not move with the mean of its terminals at the signal and at the even-order products near 2 and 400 MHz. Q is raised to 10 by conductance cancellation between cross-coupled and self-shorted inverters, and a 5-bit DAC trims it through a regulated rail that sets the ratio of the self-shorted inverters' current to the cross-coupled ones'. The macro ships with a Python trim procedure that drives ngspice as a production tester would.
 
 Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim, in `netlist/`. The core is drawn by `layout/biquad.py` (KLayout with the kit's PCells) and every bench simulates its extracted netlist; the other blocks are simulated as schematics.
 
@@ -12,7 +12,8 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
  fcode[5:0] ─► freq_dac ── vcn, vcp ───────────────┐             │  │         │
                                                    ▼             ▼  ▼         ▼
  inp ──┤Cd├──► ┌──────────────── biquad ─────────────────────────────┐  ┌─ out_buffer ─┐
- inn ──┤Cd├──► │ INV1, INV2 with Rf = MNF ∥ MPF ∥ RF0, on vc          │─►│ AC-coupled   │─► voutp
+ inn ──┤Cd├──► │ INV1, INV2 with Rf = MNF ∥ MPF ∥ RF0, on vc;        │─►│ AC-coupled   │─► voutp
+               │ MNF's gates: vcn through 300 kohm, MIM to outputs   │  │              │
                │ neutralization of INV1's gate-drain capacitance     │─►│ PMOS super   │─► voutn
                │ INV3, INV4 cross-coupled, on vc through rppd tails  │  │ followers    │
                │ INV5, INV6 self-shorted, on vq; Co on each output   │  └──────────────┘
@@ -21,30 +22,28 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 400a7ec with HOME empty (8 cores, 19.2 minutes in all), with the core extracted from its layout and the other blocks as schematics. Every row was met but dr, missed and listed in `signoff/pending`, so `signoff/pistune.toml` ends SIGNOFF OPEN; both planted circuit faults were caught. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
+From `.ci/run` on a clean clone of commit 8811b66 with HOME empty (8 cores, beside other runs, so its 64 minutes are not its CI time, which is under CI time below), with the core extracted from its layout and the other blocks as schematics. Every row of the specification is met at tt, ss and ff with mismatch, and both planted circuit faults are caught, so `signoff/pistune.toml` ends SIGNOFF PASS. The project's own review_sweep row of `signoff/pending`, which no check reads, lists the plan budgets still missed, among them one of 8 mismatch dies at ss that runs out of Q codes in `make records`. The stretch row for Q at -40 and 85 C, which gates nothing, is missed at ff and -40 C. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
-| f0 after trim, tt / ss / ff at 27 C | 197 to 203 MHz | 198.80 / 198.81 / 199.48 MHz at codes 23 / 50 / 6 | met |
-| f0 with mismatch, 8 dies | 197 to 203 MHz | 198.82 to 200.71 MHz | met |
-| Q after trim, tt / ss / ff | 8 to 12 | 10.26 / 10.12 / 10.96 at Q codes 17 / 26 / 12 | met |
-| Q with mismatch, 8 dies | 8 to 12 | 9.46 to 10.07 | met |
-| Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 11.46 / 8.88, ss 10.68 / 9.80, ff 13.16 / 8.45 | met |
-| ringing fall at 0 and 70 C, 20 to 70 ns against 150 to 200 ns | at least 20 dB | 51.5 to 57.4 dB | met |
-| Q at -40 and 85 C (stretch) | 5 to 30 | 7.72 to 19.03 | met |
-| selectivity, tt / ss / ff and 4 dies | at least 20 dB | 22.82 / 23.23 / 23.35, dies 22.11 to 22.61 dB | met |
-| power at tt | at most 7.5 mW | 4.43 mW | met |
-| loop phase margin, tt / ss / ff | at least 45 deg | 59.4 / 58.5 / 60.3 deg | met |
-| start-up of reference and rails, tt / ss / ff | at most 10 us | 1.371 / 1.879 / 1.314 us | met |
-| start-up of the core, 0 and 70 C | at most 10 us | 1.672 to 2.229 us | met |
-| largest and smallest f0 step | at most 1.5 %, at least 0 | 1.423 / 1.352 / 1.375 % largest, 1.076 / 1.215 / 0.943 % smallest at tt / ss / ff | met |
-| dynamic range at tt | at least 40 dB | 29.44 dB (noise 434.6 uV, 12.89 mV per tone) | missed |
-| model f0 error over the f0 codes, tt / ss / ff | at most 3 % | 0.076 / 0.13 / 0.053 % | met |
-| f0 drift 0 to 70 C (stretch) | at most 12 % | -1.77 to 0.84 % | met |
+| f0 after trim, tt / ss / ff at 27 C | 197 to 203 MHz | 198.42 / 200.31 / 201.76 MHz at codes 24 / 52 / 8 | met |
+| f0 with mismatch, 8 dies | 197 to 203 MHz | 198.75 to 201.61 MHz at codes 15 to 31 | met |
+| Q after trim, tt / ss / ff | 8 to 12 | 9.74 / 9.74 / 10.59 at Q codes 13 / 23 / 8 | met |
+| Q with mismatch, 8 dies | 8 to 12 | 9.73 to 10.38 at Q codes 9 to 20 | met |
+| Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 11.92 / 7.77, ss 11.08 / 8.68, ff 14.26 / 7.52 | met |
+| ringing fall at 0 and 70 C, 20 to 70 ns against 150 to 200 ns | at least 20 dB | 48.5 to 56.5 dB | met |
+| Q at -40 and 85 C (stretch) | 5 to 30 | 6.79 to 33.51 (33.51 at ff, -40 C, where the ringing still falls 22.0 dB) | missed |
+| selectivity, tt / ss / ff and 4 dies | at least 20 dB | 22.36 / 22.90 / 22.83, dies 22.40 to 22.78 dB | met |
+| power at tt | at most 7.5 mW | 4.52 mW | met |
+| loop phase margin, tt / ss / ff | at least 45 deg | 59.4 / 58.5 / 59.6 deg | met |
+| start-up of reference and rails, tt / ss / ff | at most 10 us | 2.929 / 4.448 / 1.343 us | met |
+| start-up of the core, 0 and 70 C | at most 10 us | 5.404 to 7.398 us | met |
+| largest and smallest f0 step | at most 1.5 %, at least 0 | 1.445 / 1.364 / 1.395 % largest, 1.087 / 1.220 / 0.950 % smallest at tt / ss / ff | met |
+| dynamic range at tt, tones at 199 and 201 MHz | at least 40 dB | 43.10 dB (noise 428.2 uV, 61.19 mV per tone) | met |
+| model f0 error over the f0 codes, tt / ss / ff | at most 3 % | 0.080 / 0.134 / 0.054 % | met |
+| f0 drift 0 to 70 C (stretch) | at most 12 % | -1.75 to 0.81 % | met |
 
-The start-up at ss is at 1.08 V and -40 C with the 27 C codes, where the core used to lock into a limit cycle; the cross pair's tails fixed it (doc/failures.rst). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 126 um core and catches the planted layout fault, and its trim bench meets the f0 row on the extracted core alone, with the other blocks' schematics around it.
-
-The dynamic range is 10.6 dB short. The IM3 split by device role (`make split`, datasheet) on d3654e6, extracted core at tt, puts 90 % of the IM3 in Rf, mostly its feedback NMOS mixing the outputs' even-order common mode, not in the cancelling inverters that the plan blamed; three attempts on that NMOS and on the core's width reached 32.9 dB at best on the schematic and were not kept (`doc/failures.rst`, Revision for dynamic range). Against the previous CI (dfc019d) the revised output buffer (d3654e6) takes 0.24 mW more and lifts its own IM3 from -43.1 to -61.7 dBc at 50 mV per tone (bench `buffer_tones` on its schematic at tt), and its flatter response to 400 MHz lowers the selectivity at tt from 24.06 to 22.82 dB.
+The dynamic range comes from the feedback NMOS's bootstrapped gate together with the cross pair's tails at 0.45 of their former resistance, whose compression balances what that NMOS leaves. The IM3 split by device role (`make split`, datasheet) gives Rf alone -30.3 dBc, INV1 and INV2 -38.7 dBc and INV3 and INV4 with their tails -36.3 dBc at 55.1 mV rms per tone, against -42.1 dBc for the whole filter, so the figure rests on that balance at tt. It was 29.44 dB before (CI of 30e99cc); the three attempts that led to it are in `doc/failures.rst` (Second revision for dynamic range). The core now settles in up to 7.4 us after the supply ramp, because the gates reach their DAC voltage through 300 kohm, and input kicks of up to 1 V die away at ss -40 C, ss 0 C and ff -40 C with the 27 C codes (`make kick`). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 125 um core and catches the planted layout fault, and its trim bench meets the f0 row on the extracted core alone, with the other blocks' schematics around it.
 
 ### CI time
 
@@ -85,7 +84,7 @@ At tt a trim takes 7 sweeps, 2 passes and about 45 s (`make trim` on a fresh clo
 
     make layout test signoff
 
-`.ci/run` installs what it uses and runs all three. Outside CI, `make review` runs the review sweep of `doc/review_sweep.rst` at tt, ss and ff, `make split` splits the trimmed filter's IM3 by device role at tt and runs the output buffer alone with two tones, `make point` prints the overdrive of the core's devices and the output node's conductance against offset at tt and ss (both in the datasheet's Linearity and operating point), `make crossings` runs the rail and start-up benches at the crossings of the specification's ranges (`runs/crossings.toml`), `make records` makes the long records of `doc/records.rst` (the 64 x 32 code map and the trim yield on the model, Q against vdd on the transistors), `make plots` draws the datasheet's plots from a sign-off run, and `make layout-png` redraws `doc/biquad_layout.png` from the GDS.
+`.ci/run` installs what it uses and runs all three. Outside CI, `make review` runs the review sweep of `doc/review_sweep.rst` at tt, ss and ff, `make split` splits the trimmed filter's IM3 by device role at tt and runs the output buffer alone with two tones, `make point` prints the overdrive of the core's devices and the output node's conductance against offset at tt and ss and fits the feedback element's conductance terms at DC and at 2 and 400 MHz at tt (all in the datasheet's Linearity and operating point), `make kick` kicks the input with up to 1 V at ss -40 C, ss 0 C and ff -40 C and prints how far the ringing falls, `make crossings` runs the rail and start-up benches at the crossings of the specification's ranges (`runs/crossings.toml`), `make records` makes the long records of `doc/records.rst` (the 64 x 32 code map and the trim yield on the model, Q against vdd on the transistors), `make plots` draws the datasheet's plots from a sign-off run, and `make layout-png` redraws `doc/biquad_layout.png` from the GDS.
 
 The datasheet is `doc/datasheet.rst`. The Verilog-A model `model/pistune_bq.va` has the macro's pins and is compiled with OpenVAF; `xschem/pistune.sym` places the macro in an xschem testbench with the SPICE netlists behind it.
 
@@ -100,7 +99,7 @@ The project needs `signoff`, the sign-off tool installed on its machines, with n
 | `pistune/` | trim procedure, ngspice tester, measurements, the model's fit and its tester |
 | `model/` | the Verilog-A model |
 | `xschem/` | the xschem symbol of the macro |
-| `benches/` | sign-off benches: trim, tones, drift, model, dr, power, rail, startup, and outside CI the review sweep, Q against vdd, the IM3 split, the core's operating point and the output buffer's two tones |
+| `benches/` | sign-off benches: trim, tones, drift, model, dr, power, rail, startup, and outside CI the review sweep, Q against vdd, the IM3 split, the core's operating point, the feedback element's fit, the input kicks and the output buffer's two tones |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `runs/` | the configuration of the crossing runs, and the scripts of the long records and the plots, outside CI |
 | `doc/` | datasheet, design review, review sweep, long records, design failures, plots and the layout snapshot |
