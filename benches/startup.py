@@ -7,10 +7,10 @@ from pistune import bench, measure
 from pistune.tester import Tester
 
 RAMP = 1e-6
-# a first record long enough for the usual 4.5 to 6.5 us start-up, which MNF's gate network sets,
+# a first record long enough for the usual 4.5 to 7.5 us start-up, which MNF's gate network sets,
 # and a hold after it; a node that has not held its target for HOLD by the end sends the run on to
 # STOP, past the 10 us limit
-FIRST_STOP = 9e-6
+FIRST_STOP = 10e-6
 HOLD = 2e-6
 STOP = 10.5e-6
 KICK = (0.5e-6, 2e-9)

@@ -565,7 +565,7 @@ Findings
        start-up bench did not watch the gate nets.
      - minor
      - gfp and gfn are among the start-up bench's nodes; its first record is
-       9 us long.
+       10 us long.
      - Row core_startup met (CI run), 5.40 to 7.40 us against 10 us; the
        plan's 5 us is missed, in the review_sweep row.
    * - R51
@@ -630,8 +630,8 @@ every crossing that shares a process and supply.
      - Core settled
    * - ss, wcs passives, 1.08 V, -40 C
      - 58.5 deg (bo)
-     - SC_RAIL
-     - SC_CORE (codes 52, 23)
+     - 4.448 us
+     - 6.442 us (codes 52, 23)
    * - ff, bcs passives, 1.08 V, 85 C
      - 55.8 deg (qo)
      - 1.215 us
@@ -642,8 +642,8 @@ every crossing that shares a process and supply.
      - 4.948 us (codes 39, 0)
    * - ff transistors, wcs passives, 1.32 V, 27 C
      - 46.4 deg (qi)
-     - FS_RAIL
-     - FS_CORE (codes 20, 16)
+     - 1.332 us
+     - 7.504 us (codes 20, 16)
    * - sf, 1.2 V, 27 C
      - 59.2 deg (bo)
      - 2.555 us

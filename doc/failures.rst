@@ -651,7 +651,8 @@ Start-up slower with the gate network
    during the ramp. The core now settles 4.7 to 6.3 us after the ramp
    (schematic of attempt 2), against 1.7 to 2.5 us before: inside the
    10 us limit, outside the plan's 5 us budget. The start-up bench now
-   also waits for gfp and gfn, and its first record is 9 us long.
+   also waits for gfp and gfn, and its first record is 10 us long, so that
+   a start-up of up to 8 us needs no second record.
 
 Q against vdd
    With the 1.2 V codes held at tt, Q reads 36.0, 13.98, 10.18, 8.88 and

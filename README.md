@@ -70,6 +70,8 @@ With the Verilog-A model fitted in the model bench and the planted fault of reve
 
 On commit 400a7ec (the revised output buffer, clean clone, HOME empty, idle machine) the whole `.ci/run` took 19.2 minutes and the benches 122.7 CPU minutes by the same count: startup 26.5, model 17.6 (longest 6.5), tones 14.7, drift 14.3, the fault's model runs 11.5, the rail fault 10.1, rail 9.3, trim 8.4, dr 6.8, biquad trim 1.8 and power 1.7.
 
+On commit 8e56097 (MNF's bootstrapped gates, clean clone, HOME empty, idle machine) the whole `.ci/run` took 38.7 minutes, over the aim of 30, and the spec stage's benches 158.2 CPU minutes by the same count: startup 77.6, model 16.6, drift 16.2, tones 15.1, trim 10.3, dr 9.5, rail 9.0, biquad trim 2.1 and power 1.9 (the faults' runs, in copies of the project, are not counted). The start-up runs set it: each now records 9 us, since the core settles in up to 7.4 us, and they run last, from about 8 minutes in, the longest at ss and 70 C taking 16.1 minutes because its 7.4 us left less than the 2 us hold inside the first record and it ran a second one of 10.5 us. The spec stage took 28.1 minutes and the faults 9.5. The start-up bench's first record is now 10 us, which saves that second record; the time of that change's CI is not in this file. The overrun stands in the ci_time row of `signoff/pending`.
+
 ## Use
 
 The trim at typical on the extracted core is the main job:
