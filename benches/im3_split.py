@@ -41,11 +41,10 @@ def group_lines(netlist):
     group mim, but for MNF's gate coupling, which is part of the feedback element; wiring capacitance
     of an extracted core is linear and stays out, but for that on MNF's gate nets."""
     roles = bench.core_roles(netlist)
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    body = text.split(".subckt biquad", 1)[1].split(".ends", 1)[0]
+    body = bench.core_lines(netlist)
     lines = {group: [] for group in GROUPS}
     nets = {}
-    for line in body.splitlines()[1:]:
+    for line in body:
         words = line.split()
         if words and words[0].lower().startswith("c") and {net.lower() for net in words[1:3]} & set(GATES):
             # wiring capacitance of a gate net goes with the element, to ground where it leaves it
@@ -71,7 +70,7 @@ def group_lines(netlist):
     shared = [net for net, groups in nets.items() if len(groups) > 1]
     if shared:
         raise measure.MeasureError(f"net {shared[0]} of the core joins two groups")
-    lines[WHOLE] = [line for line in body.splitlines()[1:] if line[:1].lower() in ("x", "c", "r")]
+    lines[WHOLE] = [line for line in body if line[:1].lower() in ("x", "c", "r")]
     return lines
 
 

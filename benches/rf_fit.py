@@ -31,10 +31,8 @@ def element_lines(netlist):
     """The feedback element of the core, both halves: MNF, MPF, the floor resistors and MNF's gate
     network (its resistors, its coupling capacitors and any wiring capacitance on the gate nets)."""
     roles = bench.core_roles(netlist)
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    body = text.split(".subckt biquad", 1)[1].split(".ends", 1)[0]
     lines = []
-    for line in body.splitlines()[1:]:
+    for line in bench.core_lines(netlist):
         words = line.lower().split()
         if not words:
             continue

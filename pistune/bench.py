@@ -34,17 +34,21 @@ def peak_frequency(tester, fcode, qcode):
     return frequency
 
 
+def core_lines(netlist):
+    """The lines of the biquad subcircuit below its header, continuations joined."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    if ".subckt biquad" not in text:
+        raise MeasureError(f"{netlist} holds no biquad")
+    return text.split(".subckt biquad", 1)[1].split(".ends", 1)[0].splitlines()[1:]
+
+
 def core_roles(netlist):
     """Role and model of each device of the core, found by where it connects, since the schematic
     names its devices and the extracted core does not. Roles: inv1 (INV1, INV2), neutralization,
     cross (INV3, INV4), shorted_n and shorted_p (INV5, INV6), mnf, mpf, floor, gate_bias (MNF's gate
     resistors) and tail (the cross pair's tail resistors). Dummies tied to a rail get none."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    if ".subckt biquad" not in text:
-        raise MeasureError(f"{netlist} holds no biquad")
-    body = text.split(".subckt biquad", 1)[1].split(".ends", 1)[0]
     roles = {}
-    for line in body.splitlines()[1:]:
+    for line in core_lines(netlist):
         words = line.split()
         model = next((word for word in words[1:] if word in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")), None)
         if not words or not words[0].lower().startswith("x") or model is None:
