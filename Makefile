@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout layout-png trim test signoff sim review split point kick crossings records plots clean
+.PHONY: all layout layout-png trim test signoff sim review split point kick crossings steps records plots clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -74,6 +74,13 @@ crossings: layout
 	@status=0; for corner in $(CROSSINGS); do for bench in rail startup; do \
 		signoff sim runs/crossings.toml $$bench --corner $$corner || status=1; \
 	done; done; exit $$status
+
+# f0 steps at every process and supply corner at -40, 27 and 85 C, each with the Q code of its own
+# trim at 27 C, on the schematic core and on the extracted one, outside CI
+STEP_CORNERS := tt_108,tt_120,tt_132,ss_108,ss_120,ss_132,ff_108,ff_120,ff_132
+steps: layout
+	signoff sim runs/steps.toml steps --corner $(STEP_CORNERS) --at temp=-40,27,85 --schematic --out build/steps/schematic -j $(JOBS)
+	signoff sim runs/steps.toml steps --corner $(STEP_CORNERS) --at temp=-40,27,85 --out build/steps/extracted -j $(JOBS)
 
 # long records outside CI: the code map and the trim yield on the model fitted at each corner,
 # and Q against vdd on the transistors at tt

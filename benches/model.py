@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,41 +8,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pistune import bench, model, response, trim
+from pistune import bench, measure, model, response, trim
 from pistune.model_tester import compile_model, model_responses
 from pistune.tester import FCODE_BITS, QCODE_BITS, Tester
 
-# transistor f0 codes to an ngspice run, over the range of every corner's codes, 0.25 % apart
-BATCH = 8
-F0_RANGE = (60e6, 600e6)
-SPACING = 0.0025
 # one log sweep for every code of the model at once, 0.02 % apart
 MODEL_SWEEP = (40e6, 1e9, 12000)
-
-
-def batch_sweep(tester, codes, low, high):
-    """f0 and signed 1/Q at each pair of codes from one ngspice run over one log sweep from low to
-    high; a code whose band falls outside it is measured again on its own around its peak."""
-    points = round(math.log(high / low) / math.log(1 + SPACING)) + 1
-    freqs = np.geomspace(low, high, points)
-    figures = []
-    for (fcode, qcode), h in zip(codes, tester.responses(codes, freqs)):
-        try:
-            resonance = response.measure(freqs, h)
-        except response.MeasurementError:
-            resonance = trim.characterize(tester, fcode, qcode, freqs[np.argmax(np.abs(h))])
-        figures.append((resonance.f0, 1 / resonance.q, resonance.gain))
-    return figures
-
-
-def f0_codes(result):
-    """f0 and signed 1/Q at every f0 code with the trimmed Q code, BATCH codes to an ngspice run,
-    each over the whole range that f0 can take, so that no code's f0 need be predicted."""
-    tester = Tester(start=bench.TRIM_NAME, name="f0_codes")
-    sweep = []
-    for start in range(0, 2 ** FCODE_BITS, BATCH):
-        sweep += batch_sweep(tester, [(code, result.qcode) for code in range(start, start + BATCH)], *F0_RANGE)
-    return sweep
 
 
 def q_codes(result, codes, name):
@@ -63,7 +33,7 @@ def transistor_sweeps(result):
     so that the slow Q codes at ss do not set the bench's time alone."""
     half = 2 ** QCODE_BITS // 2
     with ThreadPoolExecutor(max_workers=3) as pool:
-        f0_sweep = pool.submit(f0_codes, result)
+        f0_sweep = pool.submit(bench.f0_codes, result)
         low = pool.submit(q_codes, result, range(half - 1, -1, -1), "q_codes_low")
         high = pool.submit(q_codes, result, range(half, 2 ** QCODE_BITS), "q_codes_high")
         q_sweep = low.result()[::-1] + high.result()
@@ -80,20 +50,11 @@ def model_f0(folder, coefficients, qcode):
 
 
 def run():
-    # a die that misses the trim window is still swept at the trim's last codes, since the f0
-    # steps need a Q code to hold and not a trimmed die
-    try:
-        result = bench.trimmed()
-    except trim.TrimError as error:
-        if error.last is None:
-            raise
-        fcode, qcode, resonance = error.last
-        print(f"trim failed, so the sweeps hold its last codes: {error}", file=sys.stderr)
-        result = trim.TrimResult(fcode, qcode, resonance.f0, resonance.q, 0, 0)
+    result = bench.sweep_codes()
 
     # the transistors at this run's corner and temperature
     f0_sweep, q_sweep = transistor_sweeps(result)
-    steps = 100 * (f0_sweep[1:, 0] / f0_sweep[:-1, 0] - 1)
+    steps = measure.code_steps_pct(f0_sweep[:, 0])
     gain = q_sweep[result.qcode, 2]
 
     # fit, then the model over the same f0 sweep

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -7,12 +8,16 @@ import numpy as np
 from pistune import model, response, trim
 from pistune.measure import MeasureError
 from pistune.response import MeasurementError
-from pistune.tester import SimulationError, Tester
+from pistune.tester import FCODE_BITS, SimulationError, Tester
 
 TRIM_TEMP = 27
 TRIM_NAME = "trim"
 PEAK_SPAN = 0.5
 PEAK_POINTS = 501
+# f0 codes to an ngspice run, each over the range of every corner's codes, 0.25 % apart
+F0_BATCH = 8
+F0_RANGE = (60e6, 600e6)
+F0_SPACING = 0.0025
 
 
 def figure(name, value, digits=3):
@@ -23,6 +28,45 @@ def trimmed():
     """Trims at 27 C in a tester of its own, as every bench that needs codes must."""
     tester = Tester(temp=TRIM_TEMP, name=TRIM_NAME)
     return trim.trim(tester)
+
+
+def sweep_codes():
+    """The trimmed codes, or the last codes of a trim that missed its window, since a code sweep
+    needs a Q code to hold and not a trimmed die."""
+    try:
+        return trimmed()
+    except trim.TrimError as error:
+        if error.last is None:
+            raise
+        fcode, qcode, resonance = error.last
+        print(f"trim failed, so the sweeps hold its last codes: {error}", file=sys.stderr)
+        return trim.TrimResult(fcode, qcode, resonance.f0, resonance.q, 0, 0)
+
+
+def batch_sweep(tester, codes, low, high):
+    """f0, signed 1/Q and peak gain at each pair of codes from one ngspice run over one log sweep
+    from low to high; a code whose band falls outside it is measured again on its own around its peak."""
+    points = round(math.log(high / low) / math.log(1 + F0_SPACING)) + 1
+    freqs = np.geomspace(low, high, points)
+    figures = []
+    for (fcode, qcode), h in zip(codes, tester.responses(codes, freqs)):
+        try:
+            resonance = response.measure(freqs, h)
+        except response.MeasurementError:
+            resonance = trim.characterize(tester, fcode, qcode, freqs[np.argmax(np.abs(h))])
+        figures.append((resonance.f0, 1 / resonance.q, resonance.gain))
+    return figures
+
+
+def f0_codes(result):
+    """f0, signed 1/Q and peak gain at every f0 code with the trimmed Q code, F0_BATCH codes to an
+    ngspice run, each over the whole range that f0 can take, so that no code's f0 need be predicted."""
+    tester = Tester(start=TRIM_NAME, name="f0_codes")
+    sweep = []
+    for start in range(0, 2 ** FCODE_BITS, F0_BATCH):
+        codes = [(code, result.qcode) for code in range(start, start + F0_BATCH)]
+        sweep += batch_sweep(tester, codes, *F0_RANGE)
+    return sweep
 
 
 def peak_frequency(tester, fcode, qcode):

@@ -115,3 +115,17 @@ def modulation_index(carrier, lower, upper):
     if abs(carrier) == 0:
         raise MeasureError("no carrier")
     return (abs(lower) + abs(upper)) / abs(carrier)
+
+
+def code_steps_pct(f0):
+    """Step of f0 from each code to the next, in percent of the lower code's f0, over a sweep
+    listed in code order."""
+    try:
+        f0 = np.asarray(f0, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"f0 sweep is not numeric ({error})") from error
+    if f0.ndim != 1 or len(f0) < 2:
+        raise MeasureError("an f0 sweep needs at least two codes")
+    if not np.all(np.isfinite(f0)) or np.any(f0 <= 0):
+        raise MeasureError("f0 sweep holds a frequency that is missing or not positive")
+    return 100 * (f0[1:] / f0[:-1] - 1)

@@ -117,3 +117,21 @@ def test_modulation_index_of_known_am():
     assert measure.modulation_index(carrier, upper, lower) == pytest.approx(0.03, rel=1e-3)
     with pytest.raises(measure.MeasureError):
         measure.modulation_index(0, lower, upper)
+
+
+def test_code_steps_known_ratios():
+    f0 = 100e6 * np.cumprod([1, 1.01, 1.02, 1.015])
+    assert measure.code_steps_pct(f0) == pytest.approx([1.0, 2.0, 1.5])
+
+
+def test_code_steps_sign_follows_code_order():
+    steps = measure.code_steps_pct([200e6, 198e6, 202e6])
+    assert steps[0] == pytest.approx(-1.0)
+    assert steps[1] == pytest.approx(100 * (202 / 198 - 1))
+    assert min(steps) < 0 < max(steps)
+
+
+def test_code_steps_refuses_bad_sweeps():
+    for bad in ([200e6], [200e6, np.nan, 202e6], [200e6, 0, 202e6], [[1e8, 2e8]], ["a", "b"]):
+        with pytest.raises(measure.MeasureError):
+            measure.code_steps_pct(bad)
