@@ -60,73 +60,74 @@ xmr nref nref trip vss sg13_lv_nmos w=4u l=1u
 
 * tapered string
 * Each tap adds a resistor times the reference current to the replica's overdrive. The lengths grow
-* along the string so that every code step moves f0 by about 1.1 to 1.3 %, and the lowest 24 are up
-* to 12 % shorter, since f0 rises fastest there. The offset keeps 0.17 v across the string source at
-* ss and 1.08 v.
+* 1.5 to 2.3 % a segment, set for equal worst-case f0 steps over -40 to 85 C and 1.08 to 1.32 V: the
+* low codes are steepest cold at high supply and the top codes at ss cold. Each rppd also carries
+* about 70 ohm of heads, a quarter micron of body. The offset keeps 0.17 v across the string source
+* at ss and 1.08 v.
 xroff nref t0 vss rppd w=1u l=96.36u
-xr0 t0 t1 vss rppd w=1u l=4.36u
-xr1 t1 t2 vss rppd w=1u l=4.41u
-xr2 t2 t3 vss rppd w=1u l=4.46u
-xr3 t3 t4 vss rppd w=1u l=4.52u
-xr4 t4 t5 vss rppd w=1u l=4.58u
-xr5 t5 t6 vss rppd w=1u l=4.64u
-xr6 t6 t7 vss rppd w=1u l=4.70u
-xr7 t7 t8 vss rppd w=1u l=4.77u
-xr8 t8 t9 vss rppd w=1u l=4.84u
-xr9 t9 t10 vss rppd w=1u l=4.91u
-xr10 t10 t11 vss rppd w=1u l=4.98u
-xr11 t11 t12 vss rppd w=1u l=5.05u
-xr12 t12 t13 vss rppd w=1u l=5.13u
-xr13 t13 t14 vss rppd w=1u l=5.21u
-xr14 t14 t15 vss rppd w=1u l=5.29u
-xr15 t15 t16 vss rppd w=1u l=5.38u
-xr16 t16 t17 vss rppd w=1u l=5.46u
-xr17 t17 t18 vss rppd w=1u l=5.55u
-xr18 t18 t19 vss rppd w=1u l=5.64u
-xr19 t19 t20 vss rppd w=1u l=5.73u
-xr20 t20 t21 vss rppd w=1u l=5.82u
-xr21 t21 t22 vss rppd w=1u l=5.92u
-xr22 t22 t23 vss rppd w=1u l=6.03u
-xr23 t23 t24 vss rppd w=1u l=6.13u
-xr24 t24 t25 vss rppd w=1u l=6.24u
-xr25 t25 t26 vss rppd w=1u l=6.32u
-xr26 t26 t27 vss rppd w=1u l=6.40u
-xr27 t27 t28 vss rppd w=1u l=6.48u
-xr28 t28 t29 vss rppd w=1u l=6.56u
-xr29 t29 t30 vss rppd w=1u l=6.65u
-xr30 t30 t31 vss rppd w=1u l=6.74u
-xr31 t31 t32 vss rppd w=1u l=6.83u
-xr32 t32 t33 vss rppd w=1u l=6.92u
-xr33 t33 t34 vss rppd w=1u l=7.02u
-xr34 t34 t35 vss rppd w=1u l=7.12u
-xr35 t35 t36 vss rppd w=1u l=7.22u
-xr36 t36 t37 vss rppd w=1u l=7.33u
-xr37 t37 t38 vss rppd w=1u l=7.43u
-xr38 t38 t39 vss rppd w=1u l=7.54u
-xr39 t39 t40 vss rppd w=1u l=7.66u
-xr40 t40 t41 vss rppd w=1u l=7.77u
-xr41 t41 t42 vss rppd w=1u l=7.89u
-xr42 t42 t43 vss rppd w=1u l=8.01u
-xr43 t43 t44 vss rppd w=1u l=8.14u
-xr44 t44 t45 vss rppd w=1u l=8.27u
-xr45 t45 t46 vss rppd w=1u l=8.40u
-xr46 t46 t47 vss rppd w=1u l=8.54u
-xr47 t47 t48 vss rppd w=1u l=8.68u
-xr48 t48 t49 vss rppd w=1u l=8.82u
-xr49 t49 t50 vss rppd w=1u l=8.97u
-xr50 t50 t51 vss rppd w=1u l=9.12u
-xr51 t51 t52 vss rppd w=1u l=9.27u
-xr52 t52 t53 vss rppd w=1u l=9.43u
-xr53 t53 t54 vss rppd w=1u l=9.60u
-xr54 t54 t55 vss rppd w=1u l=9.76u
-xr55 t55 t56 vss rppd w=1u l=9.93u
-xr56 t56 t57 vss rppd w=1u l=10.11u
-xr57 t57 t58 vss rppd w=1u l=10.29u
-xr58 t58 t59 vss rppd w=1u l=10.48u
-xr59 t59 t60 vss rppd w=1u l=10.67u
-xr60 t60 t61 vss rppd w=1u l=10.87u
-xr61 t61 t62 vss rppd w=1u l=11.06u
-xr62 t62 t63 vss rppd w=1u l=11.21u
+xr0 t0 t1 vss rppd w=1u l=3.62u
+xr1 t1 t2 vss rppd w=1u l=3.69u
+xr2 t2 t3 vss rppd w=1u l=3.75u
+xr3 t3 t4 vss rppd w=1u l=3.82u
+xr4 t4 t5 vss rppd w=1u l=3.89u
+xr5 t5 t6 vss rppd w=1u l=3.96u
+xr6 t6 t7 vss rppd w=1u l=4.03u
+xr7 t7 t8 vss rppd w=1u l=4.10u
+xr8 t8 t9 vss rppd w=1u l=4.17u
+xr9 t9 t10 vss rppd w=1u l=4.25u
+xr10 t10 t11 vss rppd w=1u l=4.33u
+xr11 t11 t12 vss rppd w=1u l=4.41u
+xr12 t12 t13 vss rppd w=1u l=4.50u
+xr13 t13 t14 vss rppd w=1u l=4.58u
+xr14 t14 t15 vss rppd w=1u l=4.67u
+xr15 t15 t16 vss rppd w=1u l=4.76u
+xr16 t16 t17 vss rppd w=1u l=4.85u
+xr17 t17 t18 vss rppd w=1u l=4.95u
+xr18 t18 t19 vss rppd w=1u l=5.05u
+xr19 t19 t20 vss rppd w=1u l=5.15u
+xr20 t20 t21 vss rppd w=1u l=5.26u
+xr21 t21 t22 vss rppd w=1u l=5.36u
+xr22 t22 t23 vss rppd w=1u l=5.47u
+xr23 t23 t24 vss rppd w=1u l=5.58u
+xr24 t24 t25 vss rppd w=1u l=5.69u
+xr25 t25 t26 vss rppd w=1u l=5.81u
+xr26 t26 t27 vss rppd w=1u l=5.93u
+xr27 t27 t28 vss rppd w=1u l=6.05u
+xr28 t28 t29 vss rppd w=1u l=6.18u
+xr29 t29 t30 vss rppd w=1u l=6.30u
+xr30 t30 t31 vss rppd w=1u l=6.44u
+xr31 t31 t32 vss rppd w=1u l=6.57u
+xr32 t32 t33 vss rppd w=1u l=6.70u
+xr33 t33 t34 vss rppd w=1u l=6.84u
+xr34 t34 t35 vss rppd w=1u l=6.98u
+xr35 t35 t36 vss rppd w=1u l=7.12u
+xr36 t36 t37 vss rppd w=1u l=7.27u
+xr37 t37 t38 vss rppd w=1u l=7.42u
+xr38 t38 t39 vss rppd w=1u l=7.58u
+xr39 t39 t40 vss rppd w=1u l=7.74u
+xr40 t40 t41 vss rppd w=1u l=7.90u
+xr41 t41 t42 vss rppd w=1u l=8.07u
+xr42 t42 t43 vss rppd w=1u l=8.25u
+xr43 t43 t44 vss rppd w=1u l=8.43u
+xr44 t44 t45 vss rppd w=1u l=8.61u
+xr45 t45 t46 vss rppd w=1u l=8.80u
+xr46 t46 t47 vss rppd w=1u l=8.99u
+xr47 t47 t48 vss rppd w=1u l=9.19u
+xr48 t48 t49 vss rppd w=1u l=9.40u
+xr49 t49 t50 vss rppd w=1u l=9.61u
+xr50 t50 t51 vss rppd w=1u l=9.83u
+xr51 t51 t52 vss rppd w=1u l=10.05u
+xr52 t52 t53 vss rppd w=1u l=10.28u
+xr53 t53 t54 vss rppd w=1u l=10.52u
+xr54 t54 t55 vss rppd w=1u l=10.77u
+xr55 t55 t56 vss rppd w=1u l=11.02u
+xr56 t56 t57 vss rppd w=1u l=11.28u
+xr57 t57 t58 vss rppd w=1u l=11.54u
+xr58 t58 t59 vss rppd w=1u l=11.81u
+xr59 t59 t60 vss rppd w=1u l=12.09u
+xr60 t60 t61 vss rppd w=1u l=12.38u
+xr61 t61 t62 vss rppd w=1u l=12.66u
+xr62 t62 t63 vss rppd w=1u l=12.95u
 
 * vcn tap tree
 xmux0 t0 t1 t2 t3 t4 t5 t6 t7 group0 fcode0 b0b fcode1 b1b fcode2 b2b vdd freq_dac_mux8
