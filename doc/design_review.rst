@@ -12,7 +12,8 @@ of the revision for dynamic range and of the CI time, and R38 to R47 from
 the review of that revision's split and of the plan's second revision. R48
 to R52 come from a review by reading and hand calculation of the core with
 bootstrapped MNF gates, which took the place of the second revision's
-complementary Rf. Figures quoted here come from the
+complementary Rf, and R60 from the f0 steps over the supply and temperature
+ranges. Figures quoted here come from the
 sign-off benches on the whole macro, with the core extracted from its layout
 and the other blocks as schematics, unless a row says otherwise; the runs are
 named in the README and in the review sweep below. Each row quotes the run
@@ -584,6 +585,12 @@ Findings
      - minor
      - Comment mended; the step stays in the review_sweep row.
      - f0_step met at every corner (CI run, 1.445 % at tt).
+   * - R60
+     - Cold at high supply the first f0 steps reached 1.72 %.
+     - serious
+     - String tapered for equal worst-case steps over supply and
+       temperature.
+     - Rows f0_step_cold_high and f0_step_27; make steps.
 
 Schematic and extraction
 ------------------------

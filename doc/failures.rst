@@ -431,6 +431,28 @@ Step search too coarse
    1.1 %. The DAC was sized with a coarse sweep and a fine one of 161 points
    over 2 % with a parabola through the peak, as the tester does.
 
+Steps over 1.5 % cold at high supply
+   The string was tapered for steps of 1.1 to 1.3 % at tt and 27 C. With
+   the Q code of the 27 C trim, the first steps reached 1.721 % at ff,
+   1.32 V and -40 C, 1.667 % at tt and 1.609 % at ss at the same supply and
+   temperature, and 1.553 % at ff, 1.32 V and 27 C, so 11 of the 27 process,
+   supply and temperature points missed 1.5 % (schematic core, ``make
+   steps`` on e30b78b). Cause: f0 spans more of the code range when cold.
+   MNF's conductance at code 0 holds over temperature, because the
+   replica's overdrive and the string offset both rise as the mobility
+   falls, but at code 63 it falls from 1.63 to 1.30 mS between -40 and
+   85 C (tt, 1.2 V), because the string current times rppd rises only 1.5
+   times while the mobility falls about 1.9 times. The reference's rise
+   with vdd widens the span a little more. A taper set at one point scales
+   its steps with that span. Fix: segment lengths set from f0 against tap
+   resistance in 54 sweeps (schematic and extracted core, 27 points each),
+   so that the worst step over all points is the same at every code, with
+   the offset and the string's total unchanged. The schematic core now
+   gives 1.203 to 1.470 % as its largest steps over the 27 points. A
+   replica at half the width, with the offset cut to keep the conductance
+   at code 0, widened the span (2.475 against 2.420 at ff, 1.32 V and
+   -40 C) and was not kept.
+
 Q DAC and Q rail
 ~~~~~~~~~~~~~~~~
 

@@ -86,7 +86,7 @@ At tt a trim takes 7 sweeps, 2 passes and about 45 s (`make trim` on a fresh clo
 
     make layout test signoff
 
-`.ci/run` installs what it uses and runs all three. Outside CI, `make review` runs the review sweep of `doc/review_sweep.rst` at tt, ss and ff, `make split` splits the trimmed filter's IM3 by device role at tt and runs the output buffer alone with two tones, `make point` prints the overdrive of the core's devices and the output node's conductance against offset at tt and ss and fits the feedback element's conductance terms at DC and at 2 and 400 MHz at tt (all in the datasheet's Linearity and operating point), `make kick` kicks the input with up to 1 V at ss -40 C, ss 0 C and ff -40 C and prints how far the ringing falls, `make crossings` runs the rail and start-up benches at the crossings of the specification's ranges (`runs/crossings.toml`), `make records` makes the long records of `doc/records.rst` (the 64 x 32 code map and the trim yield on the model, Q against vdd on the transistors), `make plots` draws the datasheet's plots from a sign-off run, and `make layout-png` redraws `doc/biquad_layout.png` from the GDS.
+`.ci/run` installs what it uses and runs all three. Outside CI, `make review` runs the review sweep of `doc/review_sweep.rst` at tt, ss and ff, `make split` splits the trimmed filter's IM3 by device role at tt and runs the output buffer alone with two tones, `make point` prints the overdrive of the core's devices and the output node's conductance against offset at tt and ss and fits the feedback element's conductance terms at DC and at 2 and 400 MHz at tt (all in the datasheet's Linearity and operating point), `make kick` kicks the input with up to 1 V at ss -40 C, ss 0 C and ff -40 C and prints how far the ringing falls, `make crossings` runs the rail and start-up benches at the crossings of the specification's ranges (`runs/crossings.toml`), `make steps` sweeps every f0 code at the nine process and supply corners at -40, 27 and 85 C, each with the Q code of its own trim at 27 C, on the schematic and the extracted core (`runs/steps.toml`), `make records` makes the long records of `doc/records.rst` (the 64 x 32 code map and the trim yield on the model, Q against vdd on the transistors), `make plots` draws the datasheet's plots from a sign-off run, and `make layout-png` redraws `doc/biquad_layout.png` from the GDS.
 
 The datasheet is `doc/datasheet.rst`. The Verilog-A model `model/pistune_bq.va` has the macro's pins and is compiled with OpenVAF; `xschem/pistune.sym` places the macro in an xschem testbench with the SPICE netlists behind it.
 
@@ -101,8 +101,8 @@ The project needs `signoff`, the sign-off tool installed on its machines, with n
 | `pistune/` | trim procedure, ngspice tester, measurements, the model's fit and its tester |
 | `model/` | the Verilog-A model |
 | `xschem/` | the xschem symbol of the macro |
-| `benches/` | sign-off benches: trim, tones, drift, model, dr, power, rail, startup, and outside CI the review sweep, Q against vdd, the IM3 split, the core's operating point, the feedback element's fit, the input kicks and the output buffer's two tones |
+| `benches/` | sign-off benches: trim, tones, drift, model, steps, dr, power, rail, startup, and outside CI the review sweep, Q against vdd, the IM3 split, the core's operating point, the feedback element's fit, the input kicks and the output buffer's two tones |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `runs/` | the configuration of the crossing runs, and the scripts of the long records and the plots, outside CI |
+| `runs/` | the configurations of the crossing runs and the step sweeps, and the scripts of the long records and the plots, outside CI |
 | `doc/` | datasheet, design review, review sweep, long records, design failures, plots and the layout snapshot |
 | `tests/` | tests of the trim and the measurements on analytic biquads in `tests/cases/`, of the model's fit and of the xschem symbol, and the planted faults in `tests/faults/` |
