@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pistune import bench, measure, model, response, trim
+from pistune import bench, measure, model, response
 from pistune.model_tester import compile_model, model_responses
 from pistune.tester import FCODE_BITS, QCODE_BITS, Tester
 
@@ -23,8 +23,8 @@ def q_codes(result, codes, name):
     tester = Tester(start=bench.TRIM_NAME, name=name)
     sweep = []
     for code in codes:
-        resonance = trim.characterize(tester, result.fcode, code, sweep[-1][0] if sweep else result.f0)
-        sweep.append((resonance.f0, 1 / resonance.q, resonance.gain))
+        found = bench.resonance(tester, result.fcode, code, sweep[-1][0] if sweep else result.f0)
+        sweep.append((found.f0, 1 / found.q, found.gain))
     return sweep
 
 

@@ -1,11 +1,11 @@
-All figures in this section come from the review bench on commit ef33137,
-the present sizing with MNF's bootstrapped gates
-(``signoff sim signoff/pistune.toml review --corner CORNER --out
-build/review_CORNER`` for tt, ss and ff, the runs that ``make review`` makes,
-without the mismatch samples): the whole macro at 27 C, the core extracted
+All figures in this section come from the review bench on commit 58f9ddd,
+the present sizing with MNF's bootstrapped gates and the f0 string's
+worst-case taper (``signoff sim signoff/pistune.toml review --corner
+tt,ss,ff``, the runs that ``make review`` makes, without the mismatch
+samples): the whole macro at 27 C, the core extracted
 from its layout and the other blocks as schematics, each corner trimmed first
-and swept at its own trimmed codes. The trim gives f0 code 24 and Q code 13 at
-tt, 52 and 23 at ss 1.08 V, 8 and 8 at ff 1.32 V. Nothing here was run with
+and swept at its own trimmed codes. The trim gives f0 code 27 and Q code 14 at
+tt, 53 and 23 at ss 1.08 V, 9 and 7 at ff 1.32 V. Nothing here was run with
 mismatch.
 
 f0 over the code range
@@ -24,55 +24,55 @@ of which R·C alone gives 1.49.
      - ff 1.32 V (MHz)
      - Spread ff/ss
    * - 0
-     - 142.57
+     - 142.68
      - 105.05
-     - 179.44
-     - 1.708
+     - 179.24
+     - 1.706
    * - 8
-     - 159.64
-     - 116.33
-     - 201.76
-     - 1.734
+     - 157.26
+     - 114.69
+     - 198.47
+     - 1.730
    * - 16
-     - 178.21
-     - 128.83
-     - 225.74
-     - 1.752
+     - 173.59
+     - 125.72
+     - 219.85
+     - 1.749
    * - 24
-     - 198.42
-     - 142.69
-     - 251.53
-     - 1.763
+     - 192.07
+     - 138.33
+     - 243.63
+     - 1.761
    * - 32
-     - 220.09
-     - 157.78
-     - 278.87
-     - 1.767
+     - 212.67
+     - 152.67
+     - 269.95
+     - 1.768
    * - 40
-     - 242.88
-     - 173.90
-     - 307.32
-     - 1.767
+     - 235.56
+     - 168.85
+     - 298.86
+     - 1.770
    * - 48
-     - 266.97
-     - 191.19
-     - 337.01
-     - 1.763
+     - 260.87
+     - 187.03
+     - 330.45
+     - 1.767
    * - 56
-     - 292.46
-     - 209.78
-     - 367.99
-     - 1.754
+     - 288.79
+     - 207.42
+     - 364.75
+     - 1.759
    * - 63
-     - 315.89
+     - 315.33
      - 227.24
-     - 395.98
-     - 1.743
+     - 396.72
+     - 1.746
 
 The range covers 200 MHz at every corner with the trimmed code 4 or more from
-either end (52 at ss leaves 11, 8 at ff leaves 8). The spread meets 1.75 at
-codes 0, 8 and 63 and misses it by up to 1 % (1.767) at codes 16 to 56,
-against 1.759 before the second revision for dynamic range.
+either end (53 at ss leaves 10, 9 at ff leaves 9). The spread meets 1.75 at
+codes 0, 8, 16 and 63 and misses it by up to 1.1 % (1.770) at codes 24 to
+56. The ends of the range are those of the earlier taper.
 
 Step from each listed code to the next (from 62 to 63 at code 63), and the
 ratio of the larger to the smaller of the ff and ss steps. The budget is 1.0
@@ -87,58 +87,56 @@ to 1.4 % at every code and corner and a ratio of at most 1.18.
      - ff (%)
      - Step ratio
    * - 0
-     - 1.445
-     - 1.284
-     - 1.510
+     - 1.210
+     - 1.078
+     - 1.276
      - 1.18 (ff/ss)
    * - 8
-     - 1.401
+     - 1.236
+     - 1.132
      - 1.284
-     - 1.439
-     - 1.12 (ff/ss)
+     - 1.13 (ff/ss)
    * - 16
-     - 1.365
-     - 1.285
-     - 1.383
-     - 1.08 (ff/ss)
+     - 1.293
+     - 1.181
+     - 1.289
+     - 1.09 (ff/ss)
    * - 24
-     - 1.336
-     - 1.286
-     - 1.337
-     - 1.04 (ff/ss)
+     - 1.276
+     - 1.225
+     - 1.291
+     - 1.05 (ff/ss)
    * - 32
-     - 1.264
-     - 1.239
-     - 1.252
-     - 1.01 (ff/ss)
+     - 1.286
+     - 1.258
+     - 1.286
+     - 1.02 (ff/ss)
    * - 40
-     - 1.209
-     - 1.205
-     - 1.185
-     - 1.02 (ss/ff)
+     - 1.285
+     - 1.278
+     - 1.271
+     - 1.01 (ss/ff)
    * - 48
-     - 1.164
-     - 1.177
-     - 1.128
-     - 1.04 (ss/ff)
+     - 1.282
+     - 1.296
+     - 1.253
+     - 1.03 (ss/ff)
    * - 56
-     - 1.124
-     - 1.156
-     - 1.075
-     - 1.08 (ss/ff)
+     - 1.273
+     - 1.310
+     - 1.225
+     - 1.07 (ss/ff)
    * - 63
-     - 1.086
-     - 1.137
-     - 1.026
+     - 1.252
+     - 1.312
+     - 1.186
      - 1.11 (ss/ff)
 
-Every step lies between 1.026 and 1.510 %, and the ratio is at most 1.18, so
-the ratio meets its budget at every listed code. The band of 1.0 to 1.4 % is
-held everywhere but at the low codes of tt (1.445 and 1.401 % at codes 0 and
-8) and ff (1.510 and 1.439 % at codes 0 and 8), where the feedback NMOS has
-the least overdrive. At 27 C the step from ff's code 0 is over the
-specification's 1.5 %; the row f0_step is judged by the model bench at each
-corner's own temperature, where ff at 85 C gives 1.395 % at most.
+Every step lies between 1.078 and 1.312 %, and the ratio is at most 1.18, so
+both budgets are met at every listed code. The string is tapered for the
+worst step over -40 to 85 C and 1.08 to 1.32 V, so at 27 C the steps sit
+below the 1.43 to 1.47 % that the coldest points reach (``make steps``, and
+the f0 DAC's entries in Design failures).
 
 Signed 1/Q over the Q code range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -152,24 +150,24 @@ Signed 1/Q from the response at the trimmed f0 code:
      - Q code 0
      - Q code 16
      - Q code 31
-   * - tt 1.2 V (f0 code 24)
-     - 0.2593
-     - 0.0654
-     - -0.1173
-   * - ss 1.08 V (f0 code 52)
-     - 0.2627
-     - 0.1491
-     - 0.0539
-   * - ff 1.32 V (f0 code 8)
-     - 0.1957
-     - -0.0127
-     - -0.2207
+   * - tt 1.2 V (f0 code 27)
+     - 0.2623
+     - 0.0696
+     - -0.1120
+   * - ss 1.08 V (f0 code 53)
+     - 0.2597
+     - 0.1456
+     - 0.0500
+   * - ff 1.32 V (f0 code 9)
+     - 0.1944
+     - -0.0149
+     - -0.2234
 
-The low-Q end is above the budget's 0.19 at every corner (0.1957 at ff). The
-high-Q end reaches below 0.07 at every corner, 0.0539 at ss, where Q code 31
-gives Q = 18.6, close to but not within the 0.05 of R35; ss trims at Q code
-23 and keeps eight codes above it. The mean step near the trimmed codes,
-(0.1491 - 0.0539)/15 = 0.0063 at ss and (0.0654 + 0.1173)/15 = 0.0122 at
+The low-Q end is above the budget's 0.19 at every corner (0.1944 at ff). The
+high-Q end reaches below 0.07 at every corner, 0.0500 at ss, where Q code 31
+gives Q = 20.0, at the 0.05 of R35 to four decimals; ss trims at Q code 23
+and keeps eight codes above it. The mean step near the trimmed codes,
+(0.1456 - 0.0500)/15 = 0.0064 at ss and (0.0696 + 0.1120)/15 = 0.0121 at
 tt, meets the 0.015 of R35.
 
 Ends of the f0 range
@@ -189,11 +187,11 @@ trimmed code (budget 0.6):
      - Code 63, 1/Q
      - Coupling
    * - tt 1.2 V
-     - 142.57
-     - -0.1200
-     - 315.89
-     - 0.4238
-     - 0.662
+     - 142.68
+     - -0.1375
+     - 315.33
+     - 0.4167
+     - 0.678
    * - ss 1.08 V
      - 105.05
      - -0.5325
@@ -201,11 +199,11 @@ trimmed code (budget 0.6):
      - 0.2183
      - 0.912
    * - ff 1.32 V
-     - 179.44
-     - 0.0310
-     - 395.98
-     - 0.4857
-     - 0.540
+     - 179.24
+     - 0.0456
+     - 396.72
+     - 0.4913
+     - 0.524
 
 The coupling misses its budget at tt and ss, by a little more than before the
 second revision (0.632 and 0.882), and with the trimmed Q code the lowest f0
@@ -213,8 +211,8 @@ codes have right-half-plane poles at tt and ss (R32): a user who moves f0 far
 down without moving Q gets an oscillator. The trim never goes there, since
 its f0 search runs at the low-Q end, but the model's f0 sweep at the trimmed
 Q code crosses those codes. The plan's formula,
-d(1/Q)/d(ln f0) = 2(1 + Ct/Co)/u - 1/Q, gives 0.56 at tt from the design
-point below (0.66 measured) and 0.75 at ss (0.91 measured): u is 5.05, not
+d(1/Q)/d(ln f0) = 2(1 + Ct/Co)/u - 1/Q, gives 0.57 at tt from the design
+point below (0.68 measured) and 0.75 at ss (0.91 measured): u is 5.02, not
 the plan's 7. MNF's gate network adds about 0.6 pF to each output, which Co's
 MIM gave back (0.19 pF in place of 0.73 pF), so Co stays at 3.4 pF.
 

@@ -18,6 +18,10 @@ PEAK_POINTS = 501
 F0_BATCH = 8
 F0_RANGE = (60e6, 600e6)
 F0_SPACING = 0.0025
+# a band narrower than the trim's sweeps resolve, where 1/Q crosses zero: the peak from a sweep of
+# +-5 %, then the band from one of +-0.5 %, each 0.01 % and 0.001 % apart
+NARROW_SPANS = (0.05, 0.005)
+NARROW_POINTS = 1001
 
 
 def figure(name, value, digits=3):
@@ -38,23 +42,39 @@ def sweep_codes():
     except trim.TrimError as error:
         if error.last is None:
             raise
-        fcode, qcode, resonance = error.last
+        fcode, qcode, last = error.last
         print(f"trim failed, so the sweeps hold its last codes: {error}", file=sys.stderr)
-        return trim.TrimResult(fcode, qcode, resonance.f0, resonance.q, 0, 0)
+        return trim.TrimResult(fcode, qcode, last.f0, last.q, 0, 0)
+
+
+def resonance(tester, fcode, qcode, guess):
+    """f0, signed Q and band edges at one pair of codes by the trim's sweeps around guess, or by
+    two narrow sweeps where the band is too narrow for them."""
+    try:
+        return trim.characterize(tester, fcode, qcode, guess)
+    except trim.TrimError as error:
+        wide = error
+    try:
+        freqs = np.linspace(guess * (1 - NARROW_SPANS[0]), guess * (1 + NARROW_SPANS[0]), NARROW_POINTS)
+        center, _ = response.peak(freqs, tester.response(fcode, qcode, freqs))
+        freqs = np.linspace(center * (1 - NARROW_SPANS[1]), center * (1 + NARROW_SPANS[1]), NARROW_POINTS)
+        return response.measure(freqs, tester.response(fcode, qcode, freqs))
+    except MeasurementError as error:
+        raise MeasurementError(f"{wide}; narrow sweeps at fcode {fcode}, qcode {qcode}: {error}") from error
 
 
 def batch_sweep(tester, codes, low, high):
     """f0, signed 1/Q and peak gain at each pair of codes from one ngspice run over one log sweep
-    from low to high; a code whose band falls outside it is measured again on its own around its peak."""
+    from low to high; a code whose band it does not resolve is measured again on its own around its peak."""
     points = round(math.log(high / low) / math.log(1 + F0_SPACING)) + 1
     freqs = np.geomspace(low, high, points)
     figures = []
     for (fcode, qcode), h in zip(codes, tester.responses(codes, freqs)):
         try:
-            resonance = response.measure(freqs, h)
-        except response.MeasurementError:
-            resonance = trim.characterize(tester, fcode, qcode, freqs[np.argmax(np.abs(h))])
-        figures.append((resonance.f0, 1 / resonance.q, resonance.gain))
+            found = response.measure(freqs, h)
+        except MeasurementError:
+            found = resonance(tester, fcode, qcode, freqs[np.argmax(np.abs(h))])
+        figures.append((found.f0, 1 / found.q, found.gain))
     return figures
 
 
