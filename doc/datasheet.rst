@@ -9,7 +9,8 @@ Transresistance Amplifiers, Section II). INV1 to INV4 run from a core rail
 whose current comes from a constant-gm reference on rppd, so that their
 transconductance follows 1/R. A 6-bit rppd string DAC fed from the same
 reference sets the overdrive of the triode feedback devices, so f0 follows
-1/(R·C) at every code. The gate of each feedback NMOS takes that voltage
+1/(R·C) at every code. Its string is tapered so that the worst f0 step over
+1.08 to 1.32 V and -40 to 85 C is the same at every code. The gate of each feedback NMOS takes that voltage
 through 300 kohm and follows its own output through MIM coupling, so that
 its conductance does not move with the mean of its terminals. Q is raised to 10 by conductance cancellation
 between cross-coupled and self-shorted inverters; a 5-bit DAC sets the
@@ -54,13 +55,14 @@ same pins.
 Results
 -------
 
-From ``.ci/run`` on a clean clone of commit 8811b66, with the core extracted
-from its layout and the other blocks as schematics; every figure is from the
-transistors but the model's error, which compares the compiled Verilog-A
-model with them. Each row holds at every corner named, tt at 1.2 V and 27 C,
-ss at 1.08 V and -40 C, ff at 1.32 V and 85 C, with trims at 27 C. Every row
-of the specification is met; the stretch row for Q at -40 and 85 C is missed
-at ff and -40 C.
+From ``.ci/run`` on a clean clone of commit 5925cd3, with the core extracted
+from its layout and the other blocks as schematics, but the two step rows at
+1.32 V and -40 C and at 27 C, which take the core's schematic; every figure
+is from the transistors but the model's error, which compares the compiled
+Verilog-A model with them. Each row holds at every corner named, tt at 1.2 V
+and 27 C, ss at 1.08 V and -40 C, ff at 1.32 V and 85 C, with trims at 27 C
+at the corner's supply. Every row of the specification is met, and so are
+the stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -72,71 +74,81 @@ at ff and -40 C.
      - Status
    * - f0 after trim, tt / ss / ff at 27 C
      - 197 to 203 MHz
-     - 198.42 / 200.31 / 201.76 MHz at f0 codes 24 / 52 / 8
+     - 199.53 / 199.50 / 201.02 MHz at f0 codes 27 / 53 / 9
      - met
    * - f0 after trim, 8 mismatch dies at tt
      - 197 to 203 MHz
-     - 198.75 to 201.61 MHz at f0 codes 15 to 31
+     - 198.64 to 200.01 MHz at f0 codes 16 to 33
      - met
    * - Q after trim, tt / ss / ff
      - 8 to 12
-     - 9.74 / 9.74 / 10.59 at Q codes 13 / 23 / 8
+     - 10.60 / 10.10 / 9.45 at Q codes 14 / 23 / 7
      - met
    * - Q after trim, 8 mismatch dies
      - 8 to 12
-     - 9.73 to 10.38 at Q codes 9 to 20
+     - 9.44 to 10.64 at Q codes 8 to 19
      - met
    * - Q at 0 and 70 C with the 27 C codes
      - 5 to 30
-     - 7.52 to 14.26
+     - 6.93 to 13.21
      - met
    * - ringing fall after a step, 0 and 70 C
      - at least 20 dB
-     - 48.5 to 56.5 dB
+     - 51.4 to 56.9 dB
      - met
    * - Q at -40 and 85 C (stretch)
      - 5 to 30
-     - 6.79 to 33.51 (33.51 at ff, -40 C)
-     - missed
+     - 6.31 to 24.29
+     - met
    * - largest f0 step, tt / ss / ff
      - at most 1.5 %
-     - 1.445 / 1.364 / 1.395 %
+     - 1.291 / 1.427 / 1.206 %
      - met
    * - smallest f0 step (monotonic)
      - at least 0
-     - 1.087 / 1.220 / 0.950 %
+     - 1.209 / 1.137 / 1.099 %
+     - met
+   * - largest / smallest f0 step at 1.32 V and -40 C, tt / ss / ff,
+       schematic core (project's row)
+     - at most 1.5 %, at least 0
+     - 1.439 / 1.450 / 1.470 %, smallest 1.322 %
+     - met
+   * - largest / smallest f0 step at 27 C, tt 1.2 V / ss 1.08 V / ff 1.32 V,
+       schematic core (project's row)
+     - at most 1.5 %, at least 0
+     - 1.321 / 1.338 / 1.323 %, smallest 1.100 %
      - met
    * - model f0 error over the f0 codes
      - at most 3 %
-     - 0.080 / 0.134 / 0.054 %
+     - 0.032 / 0.064 / 0.035 %
      - met
    * - dynamic range at tt, tones at 199 and 201 MHz
      - at least 40 dB
-     - 43.10 dB (noise 428.2 uV rms, 61.19 mV rms per tone at -40 dBc)
+     - 42.97 dB (noise 445.4 uV rms, 62.71 mV rms per tone at -40 dBc)
      - met
    * - power at tt
      - at most 7.5 mW
-     - 4.52 mW
+     - 4.50 mW
      - met
    * - selectivity, tt / ss / ff and 4 dies
      - at least 20 dB
-     - 22.36 / 22.90 / 22.83 dB, dies 22.40 to 22.78 dB
+     - 23.12 / 23.24 / 21.99 dB, dies 22.76 to 23.14 dB
      - met
    * - lowest loop phase margin
      - at least 45 deg
-     - 58.5 to 59.6 deg
+     - 58.5 to 59.5 deg
      - met
    * - start-up of the reference and rails
      - at most 10 us
-     - 1.343 to 4.448 us
+     - 1.342 to 4.445 us
      - met
    * - start-up of the core, 0 and 70 C
      - at most 10 us
-     - 5.404 to 7.398 us
+     - 5.481 to 7.382 us
      - met
    * - f0 drift 0 to 70 C (stretch)
      - at most 12 %
-     - -1.75 to 0.81 %
+     - -1.73 to 0.79 %
      - met
 
 The dynamic range is specified with the tones 2 MHz apart. The feedback
@@ -147,10 +159,13 @@ its time constant) and the figure is not claimed there.
 Linearity and operating point
 -----------------------------
 
-The benches below run outside CI on commit ef33137, the present sizing, with
-the core extracted from its layout and the other blocks as schematics, at
-27 C and the codes that each corner trims to: f0 code 24 and Q code 13 at
-tt, 52 and 23 at ss 1.08 V.
+The benches below run outside CI on commit ef33137, the present core before
+the present taper of the f0 string, with the core extracted from its layout
+and the other blocks as schematics, at 27 C and the codes that each corner
+trimmed to there: f0 code 24 and Q code 13 at tt, 52 and 23 at ss 1.08 V.
+The taper moves the f0 code at which each corner reaches 200 MHz (27 at tt
+and 53 at ss in CI of 5925cd3), while the feedback conductance gf there
+moves by less than 2 % (review sweep).
 
 IM3 by device role (``make split``, bench ``im3_split`` at tt). Two tones of
 3.916 mV at 199 and 201 MHz give 55.12 mV rms per tone at the output and
@@ -340,8 +355,8 @@ mS at ss over the same offsets. The output buffer's schematic alone (bench
 ``buffer_tones``, 50 mV rms per tone at the output) gives -61.70 dBc at tt
 with a gain of -0.34 dB; it is unchanged.
 
-Large input kicks (``make kick``, bench ``kick``): a differential pulse of
-2 ns at the input with the 27 C codes, at the run's temperature. Every kick
+Large input kicks (``make kick``, bench ``kick``, on ef33137): a differential
+pulse of 2 ns at the input with the 27 C codes, at the run's temperature. Every kick
 has died below 0.1 uV at the core's outputs 700 to 750 ns after it.
 
 .. list-table::
@@ -414,7 +429,7 @@ fits the coefficients by least squares (ln f0 over the f0 sweep, 1/Q over
 both sweeps at once), simulates the compiled model over the same f0 sweep and
 prints the largest f0 error.
 
-.. list-table:: Model coefficients fitted in CI of 8811b66
+.. list-table:: Model coefficients fitted in CI of 5925cd3
    :header-rows: 1
 
    * - Corner
@@ -424,23 +439,23 @@ prints the largest f0 error.
      - A
      - f0 error
    * - tt
-     - 19.2025, 0.3991, -0.0301, -0.0015
-     - 0.1367, -0.1900, -0.0010
-     - 0.2705, -0.0146
-     - 20.90
-     - 0.080 %
+     - 19.1688, 0.4019, 0.0038, -0.0054
+     - 0.1151, -0.1888, -0.0012
+     - 0.2764, 0.0071
+     - 22.57
+     - 0.032 %
    * - ss
-     - 18.8476, 0.4139, -0.0147, -0.0046
-     - -0.1618, -0.1034, 0.0053
-     - 0.4486, -0.0486
-     - 28.71
-     - 0.134 %
+     - 18.8134, 0.4157, 0.0203, -0.0063
+     - -0.1983, -0.1045, 0.0059
+     - 0.4518, -0.0112
+     - 31.14
+     - 0.064 %
    * - ff
-     - 19.3932, 0.3702, -0.0354, -0.0015
-     - 0.1952, -0.2044, -0.0070
-     - 0.1881, -0.0096
-     - 16.44
-     - 0.054 %
+     - 19.3631, 0.3766, -0.0044, -0.0065
+     - 0.1761, -0.2050, -0.0069
+     - 0.1845, 0.0069
+     - 15.36
+     - 0.035 %
 
 Curves
 ------
@@ -467,11 +482,11 @@ schematics.
 
 .. figure:: plots/two_tones.png
 
-   Output lines with two tones of 4.086 mV input at 199 and 201 MHz at tt,
+   Output lines with two tones of 3.793 mV input at 199 and 201 MHz at tt,
    from the dr bench, fitted at the odd MHz over one period of the 2 MHz
-   spacing. This level gives IM3 of -41.35 dBc, the nearest of the bench's
-   three levels to -40 dBc (the others, 1 mV and 5.483 mV, give -63.71 and
-   -35.05 dBc).
+   spacing. This level gives IM3 of -41.46 dBc, the nearest of the bench's
+   three levels to -40 dBc (the others, 1 mV and 4.894 mV, give -61.74 and
+   -35.85 dBc).
 
 .. figure:: biquad_layout.png
 

@@ -18,7 +18,7 @@ sign-off benches on the whole macro, with the core extracted from its layout
 and the other blocks as schematics, unless a row says otherwise; the runs are
 named in the README and in the review sweep below. Each row quotes the run
 that covered it when it was closed; the present figures of every row of the
-specification are those of the README (CI of 400a7ec).
+specification are those of the README (CI of 5925cd3).
 
 Findings
 --------
@@ -590,7 +590,8 @@ Findings
      - serious
      - String tapered for equal worst-case steps over supply and
        temperature.
-     - Rows f0_step_cold_high and f0_step_27; make steps.
+     - Rows f0_step_cold_high and f0_step_27, met at 1.470 % at most (CI of
+       5925cd3); make steps.
 
 Schematic and extraction
 ------------------------

@@ -729,11 +729,12 @@ Q rail inner loop at fast transistors and slow passives
    about 1.14 V. Not fixed.
 
 Q of 33.5 at ff and -40 C with the 27 C codes
-   The stretch row for Q at -40 and 85 C reads 33.51 at ff, 1.32 V and
+   The stretch row for Q at -40 and 85 C read 33.51 at ff, 1.32 V and
    -40 C (CI of 8811b66, extracted core), against 7.72 to 19.03 before the
-   second revision; the ringing there still falls 22.0 dB. The plan's
-   budget for those temperatures, 1/Q above 0.02, holds (0.030). The cause
-   was not analysed. Not fixed: the row gates nothing.
+   second revision; the ringing there still fell 22.0 dB. The cause was not
+   analysed. With the present taper ff trims to codes 9 and 7 in place of 8
+   and 8, and the row reads 24.25 there (CI of 5925cd3), so it is met by the
+   move of the trimmed codes and not by a fix of its cause.
 
 Feedback PMOS carries little of gf
    MPF carries about 0.1 % of gf, since its source sits at the trip point and

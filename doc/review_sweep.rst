@@ -222,8 +222,8 @@ Design point
 From the operating point of the whole macro at the trimmed codes, each figure
 summed over one half of the core. Co and Ct come from the shift of f0 when
 100 fF is added at the outputs or at the inputs of INV1 and INV2. Q at the
-trimmed codes is that of the trim: 9.74 at tt, 9.74 at ss and 10.59 at ff
-(CI of 8811b66, the same codes).
+trimmed codes is that of the trim: 10.60 at tt, 10.10 at ss and 9.45 at ff
+(CI of 5925cd3, the same codes).
 
 .. list-table::
    :header-rows: 1
@@ -233,13 +233,13 @@ trimmed codes is that of the trim: 9.74 at tt, 9.74 at ss and 10.59 at ff
      - ss 1.08 V
      - ff 1.32 V
    * - gm1, INV1 (mS)
-     - 21.192
+     - 21.148
      - 16.779
-     - 25.726
+     - 25.795
    * - gds1, INV1 (mS)
-     - 0.976
+     - 0.973
      - 0.723
-     - 1.231
+     - 1.235
    * - gm4, INV3 or INV4 (mS)
      - 4.547
      - 3.930
@@ -247,53 +247,56 @@ trimmed codes is that of the trim: 9.74 at tt, 9.74 at ss and 10.59 at ff
    * - gds4 (mS)
      - 0.128
      - 0.102
-     - 0.155
+     - 0.156
    * - gm5, INV5 NMOS (mS)
-     - 0.677
+     - 0.674
      - 0.588
-     - 0.755
+     - 0.759
    * - gm5, INV5 PMOS (mS)
-     - 1.258
+     - 1.207
      - 0.515
-     - 1.714
+     - 1.767
    * - gf, MNF, MPF and the floor resistor (mS)
-     - 0.599
-     - 0.837
-     - 0.481
+     - 0.609
+     - 0.830
+     - 0.475
    * - go at the output node (mS)
-     - -1.470
+     - -1.528
      - -1.975
-     - -1.279
+     - -1.216
    * - Co (pF)
-     - 3.363
-     - 3.376
+     - 3.362
+     - 3.375
      - 3.336
    * - Ct (pF)
-     - 2.279
+     - 2.280
      - 2.336
      - 2.228
    * - u = gm1/(ω0·Co)
-     - 5.05
-     - 3.95
-     - 6.08
+     - 5.02
+     - 3.97
+     - 6.12
    * - Q0, without INV3 and INV4
-     - 0.865
+     - 0.875
      - 0.996
-     - 0.779
+     - 0.770
    * - Q/Q0 at the trimmed Q
-     - 11.3
-     - 9.8
-     - 13.6
+     - 12.1
+     - 10.1
+     - 12.3
 
 go is the conductance at the output node alone, gds1 + gds4 + gds5 + gm5 - gm4;
 it is negative because the rest of the damping comes through Rf and Ct, in the
 term 2(1 + Ct/Co)/u above. go is more negative than before the second
-revision (-1.470 against -1.066 mS at tt): by the hand estimate of R48 the
+revision (-1.528 against -1.066 mS at tt): by the hand estimate of R48 the
 gate network's feedback into the input adds about 0.1 to 1/Q, which the
 cross pair, with tails of less resistance and more gm (4.547 against
 4.164 mS), must cancel. The
-cancellation ratio Q/Q0 misses its budget of 10 at tt (11.3) and ff (13.6).
-INV5's PMOS carries 0.515 mS at ss, against 1.258 at tt, since vq there is
-close to its threshold (0.116 V of overdrive, ``make point``). The IM3 split
+cancellation ratio Q/Q0 misses its budget of 10 at every corner, 12.1 at tt,
+10.1 at ss and 12.3 at ff, against 11.3, 9.8 and 13.6 before the present
+taper, since the trims now land elsewhere in their Q windows (Q 10.60, 10.10
+and 9.45 against 9.74, 9.74 and 10.59). INV5's
+PMOS carries 0.515 mS at ss, against 1.207 at tt, since vq there is close to
+its threshold (0.116 V of overdrive, ``make point`` on ef33137). The IM3 split
 of the datasheet shows the balance of Rf against INV1 and the cross pair
 that sets the dynamic range.

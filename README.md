@@ -1,6 +1,6 @@
 # pistune
 
-pistune is a trimmed 200 MHz bandpass filter macro for the IF strip of a receiver, on IHP SG13G2 at 1.2 V. The core is a pseudo-differential Rm-C biquad built from CMOS inverters, after Lu, Wu and Tsai (Design Techniques for VHF/UHF High-Q Tunable Bandpass Filters Using Simple CMOS Inverter-Based Transresistance Amplifiers, Section II). INV1 to INV4 run from a regulated core rail whose current comes from a constant-gm reference on rppd, so their transconductance follows 1/R and not the supply or the threshold. A 6-bit rppd string DAC, fed from the same reference, trims f0 through the overdrive of the triode feedback devices, so f0 follows 1/(R·C) at every code. Each feedback NMOS takes its gate voltage from the DAC through 300 kohm and follows its own output through MIM coupling, so that its conductance does not move with the mean of its terminals at the signal and at the even-order products near 2 and 400 MHz. Q is raised to 10 by conductance cancellation between cross-coupled and self-shorted inverters, and a 5-bit DAC trims it through a regulated rail that sets the ratio of the self-shorted inverters' current to the cross-coupled ones'. The macro ships with a Python trim procedure that drives ngspice as a production tester would.
+pistune is a trimmed 200 MHz bandpass filter macro for the IF strip of a receiver, on IHP SG13G2 at 1.2 V. The core is a pseudo-differential Rm-C biquad built from CMOS inverters, after Lu, Wu and Tsai (Design Techniques for VHF/UHF High-Q Tunable Bandpass Filters Using Simple CMOS Inverter-Based Transresistance Amplifiers, Section II). INV1 to INV4 run from a regulated core rail whose current comes from a constant-gm reference on rppd, so their transconductance follows 1/R and not the supply or the threshold. A 6-bit rppd string DAC, fed from the same reference, trims f0 through the overdrive of the triode feedback devices, so f0 follows 1/(R·C) at every code. Its string is tapered so that the worst f0 step over the supply and temperature ranges is the same at every code. Each feedback NMOS takes its gate voltage from the DAC through 300 kohm and follows its own output through MIM coupling, so that its conductance does not move with the mean of its terminals at the signal and at the even-order products near 2 and 400 MHz. Q is raised to 10 by conductance cancellation between cross-coupled and self-shorted inverters, and a 5-bit DAC trims it through a regulated rail that sets the ratio of the self-shorted inverters' current to the cross-coupled ones'. The macro ships with a Python trim procedure that drives ngspice as a production tester would.
 
 Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim, in `netlist/`. The core is drawn by `layout/biquad.py` (KLayout with the kit's PCells) and every bench simulates its extracted netlist; the other blocks are simulated as schematics.
 
@@ -22,28 +22,30 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 8811b66 with HOME empty (8 cores, beside other runs, so its 64 minutes are not its CI time, which is under CI time below), with the core extracted from its layout and the other blocks as schematics. Every row of the specification is met at tt, ss and ff with mismatch, and both planted circuit faults are caught, so `signoff/pistune.toml` ends SIGNOFF PASS. The project's own review_sweep row of `signoff/pending`, which no check reads, lists the plan budgets still missed, among them one of 8 mismatch dies at ss that runs out of Q codes in `make records`. The stretch row for Q at -40 and 85 C, which gates nothing, is missed at ff and -40 C. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
+From `.ci/run` on a clean clone of commit 5925cd3 with HOME empty (8 cores, idle machine), with the core extracted from its layout and the other blocks as schematics, but the step rows at 1.32 V and -40 C and at 27 C, which take the core's schematic as the specification asks. Every row of the specification is met at tt, ss and ff with mismatch, and both planted circuit faults are caught, so `signoff/pistune.toml` ends SIGNOFF PASS. The project's own review_sweep row of `signoff/pending`, which no check reads, lists the plan budgets still missed, among them one of 8 mismatch dies at ss that runs out of Q codes in `make records` (on ef33137, before the present taper of the f0 string). The stretch rows, which gate nothing, are met. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
-| f0 after trim, tt / ss / ff at 27 C | 197 to 203 MHz | 198.42 / 200.31 / 201.76 MHz at codes 24 / 52 / 8 | met |
-| f0 with mismatch, 8 dies | 197 to 203 MHz | 198.75 to 201.61 MHz at codes 15 to 31 | met |
-| Q after trim, tt / ss / ff | 8 to 12 | 9.74 / 9.74 / 10.59 at Q codes 13 / 23 / 8 | met |
-| Q with mismatch, 8 dies | 8 to 12 | 9.73 to 10.38 at Q codes 9 to 20 | met |
-| Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 11.92 / 7.77, ss 11.08 / 8.68, ff 14.26 / 7.52 | met |
-| ringing fall at 0 and 70 C, 20 to 70 ns against 150 to 200 ns | at least 20 dB | 48.5 to 56.5 dB | met |
-| Q at -40 and 85 C (stretch) | 5 to 30 | 6.79 to 33.51 (33.51 at ff, -40 C, where the ringing still falls 22.0 dB) | missed |
-| selectivity, tt / ss / ff and 4 dies | at least 20 dB | 22.36 / 22.90 / 22.83, dies 22.40 to 22.78 dB | met |
-| power at tt | at most 7.5 mW | 4.52 mW | met |
-| loop phase margin, tt / ss / ff | at least 45 deg | 59.4 / 58.5 / 59.6 deg | met |
-| start-up of reference and rails, tt / ss / ff | at most 10 us | 2.929 / 4.448 / 1.343 us | met |
-| start-up of the core, 0 and 70 C | at most 10 us | 5.404 to 7.398 us | met |
-| largest and smallest f0 step | at most 1.5 %, at least 0 | 1.445 / 1.364 / 1.395 % largest, 1.087 / 1.220 / 0.950 % smallest at tt / ss / ff | met |
-| dynamic range at tt, tones at 199 and 201 MHz | at least 40 dB | 43.10 dB (noise 428.2 uV, 61.19 mV per tone) | met |
-| model f0 error over the f0 codes, tt / ss / ff | at most 3 % | 0.080 / 0.134 / 0.054 % | met |
-| f0 drift 0 to 70 C (stretch) | at most 12 % | -1.75 to 0.81 % | met |
+| f0 after trim, tt / ss / ff at 27 C | 197 to 203 MHz | 199.53 / 199.50 / 201.02 MHz at codes 27 / 53 / 9 | met |
+| f0 with mismatch, 8 dies | 197 to 203 MHz | 198.64 to 200.01 MHz at codes 16 to 33 | met |
+| Q after trim, tt / ss / ff | 8 to 12 | 10.60 / 10.10 / 9.45 at Q codes 14 / 23 / 7 | met |
+| Q with mismatch, 8 dies | 8 to 12 | 9.44 to 10.64 at Q codes 8 to 19 | met |
+| Q at 0 and 70 C, 27 C codes | 5 to 30 | tt 13.21 / 8.32, ss 11.59 / 8.94, ff 12.27 / 6.93 | met |
+| ringing fall at 0 and 70 C, 20 to 70 ns against 150 to 200 ns | at least 20 dB | 51.4 to 56.9 dB | met |
+| Q at -40 and 85 C (stretch) | 5 to 30 | 6.31 to 24.29, the ringing falling 29.7 dB or more | met |
+| selectivity, tt / ss / ff and 4 dies | at least 20 dB | 23.12 / 23.24 / 21.99, dies 22.76 to 23.14 dB | met |
+| power at tt | at most 7.5 mW | 4.50 mW | met |
+| loop phase margin, tt / ss / ff | at least 45 deg | 59.4 / 58.5 / 59.5 deg | met |
+| start-up of reference and rails, tt / ss / ff | at most 10 us | 2.904 / 4.445 / 1.342 us | met |
+| start-up of the core, 0 and 70 C | at most 10 us | 5.481 to 7.382 us | met |
+| largest and smallest f0 step, tt / ss / ff at their own temperatures | at most 1.5 %, at least 0 | 1.291 / 1.427 / 1.206 % largest, 1.209 / 1.137 / 1.099 % smallest | met |
+| largest and smallest f0 step at 1.32 V and -40 C, tt / ss / ff, schematic core (project's row) | at most 1.5 %, at least 0 | 1.439 / 1.450 / 1.470 % largest, 1.372 / 1.352 / 1.322 % smallest | met |
+| largest and smallest f0 step at 27 C, tt 1.2 V / ss 1.08 V / ff 1.32 V, schematic core (project's row) | at most 1.5 %, at least 0 | 1.321 / 1.338 / 1.323 % largest, 1.242 / 1.100 / 1.181 % smallest | met |
+| dynamic range at tt, tones at 199 and 201 MHz | at least 40 dB | 42.97 dB (noise 445.4 uV, 62.71 mV per tone) | met |
+| model f0 error over the f0 codes, tt / ss / ff | at most 3 % | 0.032 / 0.064 / 0.035 % | met |
+| f0 drift 0 to 70 C (stretch) | at most 12 % | -1.73 to 0.79 % | met |
 
-The dynamic range comes from the feedback NMOS's bootstrapped gate together with the cross pair's tails at 0.45 of their former resistance, whose compression balances what that NMOS leaves. The IM3 split by device role (`make split`, datasheet) gives Rf alone -30.3 dBc, INV1 and INV2 -38.7 dBc and INV3 and INV4 with their tails -36.3 dBc at 55.1 mV rms per tone, against -42.1 dBc for the whole filter, so the figure rests on that balance at tt. It was 29.44 dB before (CI of 30e99cc); the three attempts that led to it are in `doc/failures.rst` (Second revision for dynamic range). The core now settles in up to 7.4 us after the supply ramp, because the gates reach their DAC voltage through 300 kohm, and input kicks of up to 1 V die away at ss -40 C, ss 0 C and ff -40 C with the 27 C codes (`make kick`). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 125 um core and catches the planted layout fault, and its trim bench meets the f0 row on the extracted core alone, with the other blocks' schematics around it.
+The dynamic range comes from the feedback NMOS's bootstrapped gate together with the cross pair's tails at 0.45 of their former resistance, whose compression balances what that NMOS leaves. The IM3 split by device role (`make split` on ef33137, datasheet) gives Rf alone -30.3 dBc, INV1 and INV2 -38.7 dBc and INV3 and INV4 with their tails -36.3 dBc at 55.1 mV rms per tone, against -42.1 dBc for the whole filter, so the figure rests on that balance at tt. It was 29.44 dB before (CI of 30e99cc); the three attempts that led to it are in `doc/failures.rst` (Second revision for dynamic range). The core now settles in up to 7.4 us after the supply ramp, because the gates reach their DAC voltage through 300 kohm, and input kicks of up to 1 V die away at ss -40 C, ss 0 C and ff -40 C with the 27 C codes (`make kick`). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 125 um core and catches the planted layout fault, and its trim bench meets the f0 row on the extracted core alone, with the other blocks' schematics around it.
 
 ### CI time
 
@@ -70,7 +72,9 @@ With the Verilog-A model fitted in the model bench and the planted fault of reve
 
 On commit 400a7ec (the revised output buffer, clean clone, HOME empty, idle machine) the whole `.ci/run` took 19.2 minutes and the benches 122.7 CPU minutes by the same count: startup 26.5, model 17.6 (longest 6.5), tones 14.7, drift 14.3, the fault's model runs 11.5, the rail fault 10.1, rail 9.3, trim 8.4, dr 6.8, biquad trim 1.8 and power 1.7.
 
-On commit 8e56097 (MNF's bootstrapped gates, clean clone, HOME empty, idle machine) the whole `.ci/run` took 38.7 minutes, over the aim of 30, and the spec stage's benches 158.2 CPU minutes by the same count: startup 77.6, model 16.6, drift 16.2, tones 15.1, trim 10.3, dr 9.5, rail 9.0, biquad trim 2.1 and power 1.9 (the faults' runs, in copies of the project, are not counted). The start-up runs set it: each now records 9 us, since the core settles in up to 7.4 us, and they run last, from about 8 minutes in, the longest at ss and 70 C taking 16.1 minutes because its 7.4 us left less than the 2 us hold inside the first record and it ran a second one of 10.5 us. The spec stage took 28.1 minutes and the faults 9.5. The start-up bench's first record is now 10 us, which saves that second record; the time of that change's CI is not in this file. The overrun stands in the ci_time row of `signoff/pending`.
+On commit 8e56097 (MNF's bootstrapped gates, clean clone, HOME empty, idle machine) the whole `.ci/run` took 38.7 minutes, over the aim of 30, and the spec stage's benches 158.2 CPU minutes by the same count: startup 77.6, model 16.6, drift 16.2, tones 15.1, trim 10.3, dr 9.5, rail 9.0, biquad trim 2.1 and power 1.9 (the faults' runs, in copies of the project, are not counted). The start-up runs set it: each now records 9 us, since the core settles in up to 7.4 us, and they run last, from about 8 minutes in, the longest at ss and 70 C taking 16.1 minutes because its 7.4 us left less than the 2 us hold inside the first record and it ran a second one of 10.5 us. The spec stage took 28.1 minutes and the faults 9.5. The start-up bench's first record is now 10 us, which saves that second record; the CI of 5925cd3 below includes it.
+
+On commit 5925cd3 (the f0 string's worst-case taper and the steps bench, clean clone, HOME empty, idle machine) the whole `.ci/run` took 33.6 minutes, 26.0 in the spec stage and 6.4 in the faults, and the spec stage's benches 187.8 CPU minutes by the same count: startup 92.1, model 18.2, drift 16.8, tones 16.1, steps 11.8 (six runs on the schematic core), dr 11.0, rail 10.9, trim 8.6 and power 2.3. The overrun stands in the ci_time row of `signoff/pending`.
 
 ## Use
 
