@@ -231,6 +231,15 @@ IM3 split did not add up
    2.4 % unexplained at 197 MHz, against 2.3 % for the whole core replayed
    at once (``make split`` on d3654e6, extracted core).
 
+Model bench stopped at a Q code with 1/Q near zero
+   With the present taper ff trims to f0 code 9, and the model bench's Q
+   sweep at that code met Q code 19 with a band of about 0.3 MHz. The
+   trim's sweeps, 0.29 % apart, could not settle the sign of a Q near 700,
+   so the bench stopped and the model rows went unmeasured at ff (CI of
+   ab5d8da). Fix: such a code is measured again with a sweep of +-5 % for
+   the peak and one of +-0.5 % at 0.001 % spacing for the band, which gives
+   1/Q = 0.00074 there, between its neighbours' 0.0145 and -0.0131.
+
 Revision on the core rail
 -------------------------
 
