@@ -238,7 +238,8 @@ Model bench stopped at a Q code with 1/Q near zero
    so the bench stopped and the model rows went unmeasured at ff (CI of
    ab5d8da). Fix: such a code is measured again with a sweep of +-5 % for
    the peak and one of +-0.5 % at 0.001 % spacing for the band, which gives
-   1/Q = 0.00074 there, between its neighbours' 0.0145 and -0.0131.
+   1/Q = 0.00074 there, between its neighbours' 0.0145 and -0.0131 (model
+   bench at ff on 5925cd3, extracted core).
 
 Revision on the core rail
 -------------------------
@@ -457,7 +458,8 @@ Steps over 1.5 % cold at high supply
    resistance in 54 sweeps (schematic and extracted core, 27 points each),
    so that the worst step over all points is the same at every code, with
    the offset and the string's total unchanged. The schematic core now
-   gives 1.203 to 1.470 % as its largest steps over the 27 points. A
+   gives 1.203 to 1.470 % as its largest steps over the 27 points (``make
+   steps``, schematic half, on 58f9ddd). A
    replica at half the width, with the offset cut to keep the conductance
    at code 0, widened the span (2.475 against 2.420 at ff, 1.32 V and
    -40 C) and was not kept.
