@@ -22,9 +22,10 @@ class ModelTester(Tester):
     """The tester's sources, pins and load around the Verilog-A model of one die instead of the
     transistors. A die differs from the fitted model by an offset of ln f0 and one of 1/Q."""
 
-    def __init__(self, coefficients, osdi, folder, name="model", vdd=1.2, f0_offset=0.0, inverse_q_offset=0.0):
+    def __init__(self, coefficients, osdi, folder, name="model", vdd=1.2, temp=27.0, f0_offset=0.0,
+                 inverse_q_offset=0.0):
         # the model needs no kit models, so the compiled model stands in for header and netlist
-        super().__init__(folder=folder, header=osdi, netlist=osdi, vdd=vdd, name=name)
+        super().__init__(temp=temp, folder=folder, header=osdi, netlist=osdi, vdd=vdd, name=name)
         parameters = coefficients.parameters()
         parameters["f0_a0"] += f0_offset
         parameters["q_b0"] += inverse_q_offset
@@ -33,7 +34,7 @@ class ModelTester(Tester):
         init.write_text(init.read_text() + f"osdi '{Path(osdi).resolve()}'\n")
 
     def models(self):
-        return [f".model pistune_bq_die pistune_bq {self.parameters}"]
+        return [f".temp {self.temp}", f".model pistune_bq_die pistune_bq {self.parameters}"]
 
     def instance(self, pins):
         return f"ndut vdd 0 vref inp inn voutp voutn {' '.join(pins)} pistune_bq_die"
@@ -43,14 +44,15 @@ class ModelTester(Tester):
         pass
 
 
-def model_responses(folder, osdi, coefficients, codes, sweep, name="model_sweep", vdd=1.2):
-    """Differential response of the model at each (fcode, qcode) pair of codes, every copy with
-    its own code pins and the mixer load, in one AC run over sweep = (start, stop, points per
-    decade). Returns the frequencies and one row of response for each pair."""
-    runner = ModelTester(coefficients, osdi, folder, name="sweeps", vdd=vdd)
-    lines = [runner.models()[0].replace("pistune_bq_die", "bq"),
-             f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", f"vref vref 0 {VREF}",
-             "vinp inp 0 dc 0 ac 0.5", "vinn inn 0 dc 0 ac 0.5 180"]
+def model_responses(folder, osdi, coefficients, codes, sweep, name="model_sweep", vdd=1.2, temp=27.0):
+    """Differential response of the model at each (fcode, qcode) pair of codes at the supply vdd and
+    temperature temp, every copy with its own code pins and the mixer load, in one AC run over
+    sweep = (start, stop, points per decade). Returns the frequencies and one row of response for
+    each pair."""
+    runner = ModelTester(coefficients, osdi, folder, name="sweeps", vdd=vdd, temp=temp)
+    lines = [line.replace("pistune_bq_die", "bq") for line in runner.models()]
+    lines += [f"vdd vdd 0 {vdd}", f"vhigh high 0 {vdd}", f"vref vref 0 {VREF}",
+              "vinp inp 0 dc 0 ac 0.5", "vinn inn 0 dc 0 ac 0.5 180"]
     for index, (fcode, qcode) in enumerate(codes):
         bits = _bits(fcode, FCODE_BITS, 1) + _bits(qcode, QCODE_BITS, 1)
         pins = " ".join("high" if bit else "0" for bit in bits)

@@ -16,12 +16,15 @@ SWEEP = (60e6, 600e6, 4000)
 
 
 def code_map(run, folder):
-    coefficients = model.Coefficients.from_parameters(json.loads((run / "coefficients.json").read_text()))
+    """The map with the card that the model bench judged, at the supply and temperature of its run."""
+    card = json.loads((run / "coefficients.json").read_text())
+    coefficients = model.Coefficients.from_parameters(card)
     osdi = compile_model(folder)
     rows = []
     for qcode in range(model.QCODES):
         codes = [(fcode, qcode) for fcode in range(model.FCODES)]
-        freqs, responses = model_responses(folder, osdi, coefficients, codes, SWEEP, name=f"map_q{qcode}")
+        freqs, responses = model_responses(folder, osdi, coefficients, codes, SWEEP, name=f"map_q{qcode}",
+                                           vdd=card["vdd"], temp=card["temp"])
         for (fcode, _), h in zip(codes, responses):
             # a code whose band the sweep cannot resolve is kept as a gap and counted
             try:
