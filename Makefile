@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout layout-png trim test signoff sim review split point kick crossings steps records plots clean
+.PHONY: all layout layout-png trim test signoff sim review split point kick crossings steps model-fit records plots clean
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -81,6 +81,15 @@ STEP_CORNERS := tt_108,tt_120,tt_132,ss_108,ss_120,ss_132,ff_108,ff_120,ff_132
 steps: layout
 	signoff sim runs/steps.toml steps --corner $(STEP_CORNERS) --at temp=-40,27,85 --schematic --out build/steps/schematic -j $(JOBS)
 	signoff sim runs/steps.toml steps --corner $(STEP_CORNERS) --at temp=-40,27,85 --out build/steps/extracted -j $(JOBS)
+
+# the model library's cards, outside CI: f0 sweeps on the extracted core at every process and supply
+# corner at -40, 27 and 85 C, and the Q codes at the locked corners; MODEL_RUN names the run
+MODEL_FIT := build/model_fit
+MODEL_RUN ?= make model-fit on $(shell git rev-parse --short HEAD)
+model-fit: layout
+	signoff sim runs/steps.toml steps --corner $(STEP_CORNERS) --at temp=-40,27,85 --out $(MODEL_FIT)/grid -j $(JOBS)
+	signoff sim signoff/pistune.toml q_codes --corner tt,ss,ff --out $(MODEL_FIT)/q -j $(JOBS)
+	$(PYTHON) runs/model_fit.py $(MODEL_FIT)/grid $(MODEL_FIT)/q model/pistune_bq.lib doc/records/model_grid.csv "$(MODEL_RUN)"
 
 # long records outside CI: the code map and the trim yield on the model fitted at each corner,
 # and Q against vdd on the transistors at tt

@@ -401,8 +401,10 @@ Behavioural model
 -----------------
 
 ``model/pistune_bq.va`` is compiled by OpenVAF and loaded into ngspice with
-``pre_osdi``. It has the macro's pins and holds the bandpass of two
-integrators,
+``pre_osdi``. ``model/pistune_bq.lib`` holds its card for each process,
+chosen with ``.lib model/pistune_bq.lib tt`` (or ``ss``, ``ff``) and placed
+as the model ``pistune_die``. The model has the macro's pins and holds the
+bandpass of two integrators,
 
 .. math::
 
@@ -412,50 +414,140 @@ integrators,
 so that the differential output v_b has the response
 A (ω0/Q) s / (s² + (ω0/Q) s + ω0²) and the peak gain A at f0. The code pins
 are read against half the supply. With u and v the f0 and Q codes mapped
-onto -1 to 1,
+onto -1 to 1, t = (T - 27 C) / 100 C from the simulator's temperature and
+s = (vdd - 1.2 V) / 0.12 V from the supply pins,
 
 .. math::
 
-   \ln f_0 = a_0 + a_1 u + a_2 u^2 + a_3 u^3, \qquad
-   \frac{1}{Q} = b_0 + b_1 v + b_2 v^2 + d_1 u + d_2 u^2 .
+   \ln f_0 = a_0 + a_1 u + a_2 u^2 + a_3 u^3
+   + t\,P_t(u) + t^2 P_{tt}(u) + s\,P_s(u) + s^2 P_{ss}(u) + t s\,P_{ts}(u),
 
-The signed 1/Q carries right-half-plane poles as a negative value. The
-output drives the load through 1 ohm about a common mode of 0.77 V; the
-mixer load is outside the model.
+   \frac{1}{Q} = b_0 + b_1 v + b_2 v^2 + d_1 u + d_2 u^2,
 
-The model bench trims at 27 C, sweeps all 64 f0 codes at the trimmed Q code
-and all 32 Q codes at the trimmed f0 code on the transistors at its corner,
-fits the coefficients by least squares (ln f0 over the f0 sweep, 1/Q over
-both sweeps at once), simulates the compiled model over the same f0 sweep and
-prints the largest f0 error.
+where each P is a quadratic in u, P_t(u) = t0 + t1 u + t2 u² and so on. The
+signed 1/Q carries right-half-plane poles as a negative value. The output
+drives the load through 1 ohm about a common mode of 0.77 V; the mixer load
+is outside the model.
 
-.. list-table:: Model coefficients fitted in CI of 5925cd3
+The card's f0 holds with the Q code of a trim made at 27 C at the supply of
+use. ``make model-fit`` fits ln f0 and its terms
+to the steps bench's f0 sweeps on the extracted core at 1.08, 1.2 and 1.32 V
+and -40, 27 and 85 C, each with the Q code of the 27 C trim at its supply,
+and 1/Q and A to the q_codes bench's sweeps of every f0 code and every Q code
+at the locked corner of the process (``runs/model_fit.py``). The model's Q
+has no temperature or supply term and holds only there.
+
+.. list-table:: Cards of model/pistune_bq.lib, made by make model-fit from
+   the extracted runs of make steps on 58f9ddd and 36d5e39 (the same circuit)
+   and the q_codes bench on 5980e8d
    :header-rows: 1
 
-   * - Corner
-     - a0, a1, a2, a3
-     - b0, b1, b2
-     - d1, d2
-     - A
-     - f0 error
-   * - tt
-     - 19.1688, 0.4019, 0.0038, -0.0054
+   * - Terms
+     - Hold at
+     - tt
+     - ss
+     - ff
+   * - a0, a1, a2, a3
+     - 1.08 to 1.32 V, -40 to 85 C
+     - 19.1694, 0.4019, 0.0038, -0.0053
+     - 18.9692, 0.4020, 0.0096, -0.0057
+     - 19.3465, 0.3984, -0.0011, -0.0052
+   * - t0, t1, t2 (P_t)
+     - 1.08 to 1.32 V, -40 to 85 C
+     - -0.0318, -0.0443, -0.0006
+     - -0.0035, -0.0403, -0.0016
+     - -0.0529, -0.0472, 0.0006
+   * - tt0, tt1, tt2 (P_tt)
+     - 1.08 to 1.32 V, -40 to 85 C
+     - -0.0270, 0.0009, 0.0023
+     - -0.0311, -0.0016, 0.0020
+     - -0.0212, 0.0033, 0.0021
+   * - s0, s1, s2 (P_s)
+     - 1.08 to 1.32 V, -40 to 85 C
+     - 0.0845, 0.0058, -0.0057
+     - 0.1093, 0.0086, -0.0071
+     - 0.0697, 0.0043, -0.0050
+   * - ss0, ss1, ss2 (P_ss)
+     - 1.08 to 1.32 V, -40 to 85 C
+     - -0.0125, -0.0007, 0.0008
+     - -0.0240, -0.0022, 0.0016
+     - -0.0077, 0.0000, 0.0004
+   * - ts0, ts1, ts2 (P_ts)
+     - 1.08 to 1.32 V, -40 to 85 C
+     - -0.0145, -0.0021, 0.0003
+     - -0.0157, -0.0028, 0.0002
+     - -0.0143, -0.0013, 0.0005
+   * - b0, b1, b2
+     - tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 85 C
      - 0.1151, -0.1888, -0.0012
-     - 0.2764, 0.0071
-     - 22.57
-     - 0.032 %
-   * - ss
-     - 18.8134, 0.4157, 0.0203, -0.0063
      - -0.1983, -0.1045, 0.0059
-     - 0.4518, -0.0112
-     - 31.14
-     - 0.064 %
-   * - ff
-     - 19.3631, 0.3766, -0.0044, -0.0065
      - 0.1761, -0.2050, -0.0069
+   * - d1, d2
+     - as b
+     - 0.2764, 0.0071
+     - 0.4518, -0.0112
      - 0.1845, 0.0069
+   * - A
+     - as b
+     - 22.57
+     - 31.14
      - 15.36
-     - 0.035 %
+
+The table below gives the largest f0 error of the compiled model with these
+cards against the extracted core over the 64 f0 codes, with the f0 code where
+it falls in brackets, each with the Q code of the 27 C trim at its supply
+(``make model-fit``, the same runs; ``doc/records/model_grid.csv``). It is at
+most 0.260 % over the 27 points, against 3 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and supply
+     - -40 C
+     - 27 C
+     - 85 C
+   * - tt, 1.08 V
+     - +0.118 % (52)
+     - -0.260 % (47)
+     - +0.192 % (18)
+   * - tt, 1.20 V
+     - +0.080 % (0)
+     - +0.070 % (16)
+     - -0.134 % (9)
+   * - tt, 1.32 V
+     - -0.186 % (63)
+     - +0.213 % (63)
+     - -0.099 % (51)
+   * - ss, 1.08 V
+     - +0.110 % (49)
+     - -0.192 % (44)
+     - +0.118 % (20)
+   * - ss, 1.20 V
+     - +0.081 % (3)
+     - -0.037 % (32)
+     - -0.059 % (6)
+   * - ss, 1.32 V
+     - -0.196 % (63)
+     - +0.200 % (53)
+     - -0.095 % (57)
+   * - ff, 1.08 V
+     - +0.111 % (50)
+     - -0.175 % (4)
+     - +0.135 % (63)
+   * - ff, 1.20 V
+     - -0.086 % (63)
+     - +0.059 % (63)
+     - +0.051 % (63)
+   * - ff, 1.32 V
+     - -0.121 % (63)
+     - +0.169 % (63)
+     - -0.101 % (50)
+
+The model bench trims at 27 C at the run's supply, sweeps all 64 f0 codes at
+the trimmed Q code on the transistors at the run's temperature, and compares
+the compiled model with the card of the run's process at the run's supply
+and temperature; its rows run at the three locked corners, at 1.32 V and
+-40 C, at 1.08 V and 85 C, and at 27 C at ss 1.08 V and ff 1.32 V.
 
 Curves
 ------
@@ -472,7 +564,7 @@ schematics.
 .. figure:: plots/f0_codes.png
 
    f0 against the f0 code at the trimmed Q code, each corner at its own
-   temperature: the transistors (points) and the fitted model (lines), from
+   temperature: the transistors (points) and the model's card (lines), from
    the model bench. The grey band is 197 to 203 MHz.
 
 .. figure:: plots/steps.png

@@ -12,13 +12,14 @@ of the revision for dynamic range and of the CI time, and R38 to R47 from
 the review of that revision's split and of the plan's second revision. R48
 to R52 come from a review by reading and hand calculation of the core with
 bootstrapped MNF gates, which took the place of the second revision's
-complementary Rf, and R60 from the f0 steps over the supply and temperature
-ranges. Figures quoted here come from the
-sign-off benches on the whole macro, with the core extracted from its layout
-and the other blocks as schematics, unless a row says otherwise; the runs are
-named in the README and in the review sweep below. Each row quotes the run
-that covered it when it was closed; the present figures of every row of the
-specification are those of the README (CI of 5925cd3).
+complementary Rf, R60 from the f0 steps over the supply and temperature
+ranges, and R61 from the model's f0 over the same ranges. Figures quoted
+here come from the sign-off benches on the whole macro, with the core
+extracted from its layout and the other blocks as schematics, unless a row
+says otherwise; the runs are named in the README and in the review sweep
+below. Each row quotes the run that covered it when it was closed; the
+present figures of every row of the specification are those of the README
+(CI of 5925cd3).
 
 Findings
 --------
@@ -592,6 +593,13 @@ Findings
        temperature.
      - Rows f0_step_cold_high and f0_step_27, met at 1.470 % at most (CI of
        5925cd3); make steps.
+   * - R61
+     - The model's f0 missed the transistors by up to 22 % away from the
+       corner where each set was fitted.
+     - serious
+     - Temperature and supply terms of ln f0, fitted over 27 points.
+     - Rows model_f0_cold_high, model_f0_hot_low and model_f0_27; make
+       model-fit.
 
 Schematic and extraction
 ------------------------

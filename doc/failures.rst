@@ -241,6 +241,21 @@ Model bench stopped at a Q code with 1/Q near zero
    1/Q = 0.00074 there, between its neighbours' 0.0145 and -0.0131 (model
    bench at ff on 5925cd3, extracted core).
 
+Model f0 off by up to 22 % away from the corner of its set
+   Each process's coefficient set was fitted by the model bench at its own
+   locked corner and judged only there. With the sets of CI of 5925cd3, the
+   model bench's rows at other supplies and temperatures gave 22.053 % at
+   ss, 1.32 V and -40 C, 15.166 % at tt, 1.08 V and 85 C, 13.410 % at ff,
+   1.08 V and 85 C, and 4.497 % at ss, 1.08 V and 27 C, against 3 %
+   (``signoff sim signoff/pistune.toml model`` on 5980e8d, extracted core).
+   Cause: the model had no temperature or supply term, while f0 at a fixed
+   code moves 7 to 12 % for each 0.12 V of supply and, at the upper codes,
+   about 9 % between -40 and 85 C. Fix: ln f0 takes terms in t, t², s, s²
+   and t s, each a quadratic in the f0 code, fitted for each process to the
+   extracted core at 1.08, 1.2 and 1.32 V and -40, 27 and 85 C (``make
+   model-fit``); the cards ship in ``model/pistune_bq.lib``. The compiled
+   model is now within 0.260 % at those 27 points.
+
 Revision on the core rail
 -------------------------
 

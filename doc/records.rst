@@ -10,7 +10,9 @@ transistors and made the trims with 8 mismatch samples a corner; the code
 map and the trim yield then run on the compiled model. One mismatch trim at
 ss failed (below), so ``make records`` stopped after its first step, and the
 code map, the trim yield and Q against vdd were then run by hand with the
-same commands.
+same commands. On the present tree the model bench fits nothing, and
+``make records`` maps the codes with the shipped cards of
+``model/pistune_bq.lib`` (datasheet, Behavioural model).
 
 Model fit
 ---------
