@@ -543,6 +543,11 @@ most 0.260 % over the 27 points, against 3 %.
      - +0.169 % (63)
      - -0.101 % (50)
 
+Between the fitted points the model bench gives 0.508 % at tt, 1.14 V and
+0 C, 0.424 % at ss, 1.26 V and 55 C, and 0.113 % at ff, 1.14 V and 55 C
+(``signoff sim signoff/pistune.toml model --corner tt --at vdd=1.14 --at
+temp=0`` and likewise, on 4907f72, extracted core).
+
 The model bench trims at 27 C at the run's supply, sweeps all 64 f0 codes at
 the trimmed Q code on the transistors at the run's temperature, and compares
 the compiled model with the card of the run's process at the run's supply
