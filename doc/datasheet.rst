@@ -29,7 +29,7 @@ Pins
      - Description
    * - vdd, vss
      - supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V, at the supply of its trim
    * - vref
      - input
      - bias reference, 0.9 V, driven through 50 ohm
@@ -61,8 +61,11 @@ from its layout and the other blocks as schematics, but the two step rows at
 is from the transistors but the model's error, which compares the compiled
 Verilog-A model with them. Each row holds at every corner named, tt at 1.2 V
 and 27 C, ss at 1.08 V and -40 C, ff at 1.32 V and 85 C, with trims at 27 C
-at the corner's supply. Every row of the specification is met, and so are
-the stretch rows.
+at the corner's supply. Every row of the specification is met at tt, ss and
+ff, with 8 mismatch dies at tt, and so are the stretch rows. At ss one of 8
+mismatch dies runs out of Q codes (Q 6.33 at f0 code 59 and Q code 31,
+``make records`` on ef33137, before the present taper of the f0 string), so
+the Q code range does not yet cover the spread of the extracted core there.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +127,10 @@ the stretch rows.
      - met
    * - dynamic range at tt, tones at 199 and 201 MHz
      - at least 40 dB
-     - 42.97 dB (noise 445.4 uV rms, 62.71 mV rms per tone at -40 dBc)
+     - 42.97 dB (noise 445.4 uV rms over the -3 dB band, 62.71 mV rms
+       per tone at -40 dBc), from tones fitted 0.1 to 0.6 us after they
+       start, before the gate network of MNF has settled; in steady two-tone
+       operation IM3 is higher and the dynamic range lower
      - met
    * - power at tt
      - at most 7.5 mW
@@ -169,7 +175,10 @@ moves by less than 2 % (review sweep).
 
 IM3 by device role (``make split``, bench ``im3_split`` at tt). Two tones of
 3.916 mV at 199 and 201 MHz give 55.12 mV rms per tone at the output and
-IM3 of -42.12 dBc at 197 MHz (-44.32 dBc at 203 MHz). Each group of devices
+IM3 of -42.12 dBc at 197 MHz (-44.32 dBc at 203 MHz). As in the dr bench,
+the tones are fitted 0.1 to 0.6 us after they start, before the gate network
+of MNF (300 kohm and its MIM capacitors) has returned the gates' mean to
+V_CN, and IM3 keeps rising after that window. Each group of devices
 is replayed alone with the core's pins of that run, and its nonlinear
 current is taken to the output through the filter's transimpedance. The
 magnitude is the group's product alone, the phase is its angle against the
@@ -393,6 +402,14 @@ peak.
 5. Accept f0 within 197 to 203 MHz and Q within 8 to 12, then check that
    the ringing after a 1 mV input step decays over 80 ns.
 
+The codes hold only near the supply at which the trim is made, so a die must
+be trimmed at the supply at which it will run. With the codes of a trim at
+1.2 V held at tt, f0 runs from 180.72 to 212.60 MHz and Q from 35.68 to 7.85
+over 1.08 to 1.32 V (``make records`` on ef33137, doc/records.rst). An ss die
+trimmed at 1.2 V and 27 C (f0 code 43, Q code 20) reaches Q = 227 at 1.08 V,
+at the edge of oscillation (``signoff sim signoff/pistune.toml q_vdd
+--corner ss`` on 4907f72, extracted core).
+
 ``python3 -m pistune.trim`` runs it against ngspice; ``make trim`` runs it
 at one corner on the extracted core and prints each pass, the trimmed codes
 and the number of sweeps.
@@ -583,7 +600,9 @@ schematics.
    from the dr bench, fitted at the odd MHz over one period of the 2 MHz
    spacing. This level gives IM3 of -41.46 dBc, the nearest of the bench's
    three levels to -40 dBc (the others, 1 mV and 4.894 mV, give -61.74 and
-   -35.85 dBc).
+   -35.85 dBc). The lines are fitted 0.1 to 0.6 us after the tones start,
+   before the gate network of MNF has settled, and IM3 is higher in steady
+   operation.
 
 .. figure:: biquad_layout.png
 

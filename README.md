@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 5925cd3 with HOME empty (8 cores, idle machine), with the core extracted from its layout and the other blocks as schematics, but the step rows at 1.32 V and -40 C and at 27 C, which take the core's schematic as the specification asks. Every row of the specification is met at tt, ss and ff with mismatch, and both planted circuit faults are caught, so `signoff/pistune.toml` ends SIGNOFF PASS. The project's own review_sweep row of `signoff/pending`, which no check reads, lists the plan budgets still missed, among them one of 8 mismatch dies at ss that runs out of Q codes in `make records` (on ef33137, before the present taper of the f0 string). The stretch rows, which gate nothing, are met. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
+From `.ci/run` on a clean clone of commit 5925cd3 with HOME empty (8 cores, idle machine), with the core extracted from its layout and the other blocks as schematics, but the step rows at 1.32 V and -40 C and at 27 C, which take the core's schematic as the specification asks. Every row of the specification is met at tt, ss and ff, with 8 mismatch dies at tt, and both planted circuit faults are caught, so `signoff/pistune.toml` ends SIGNOFF PASS. At ss one of 8 mismatch dies runs out of Q codes (Q 6.33 at f0 code 59 and Q code 31, `make records` on ef33137, before the present taper of the f0 string), so the Q code range does not yet cover the spread of the extracted core there; it stands in the q_code_range_ss row of `signoff/pending`. The project's own review_sweep row there, which no check reads, lists the plan budgets still missed. The stretch rows, which gate nothing, are met. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
@@ -41,7 +41,7 @@ From `.ci/run` on a clean clone of commit 5925cd3 with HOME empty (8 cores, idle
 | largest and smallest f0 step, tt / ss / ff at their own temperatures | at most 1.5 %, at least 0 | 1.291 / 1.427 / 1.206 % largest, 1.209 / 1.137 / 1.099 % smallest | met |
 | largest and smallest f0 step at 1.32 V and -40 C, tt / ss / ff, schematic core (project's row) | at most 1.5 %, at least 0 | 1.439 / 1.450 / 1.470 % largest, 1.372 / 1.352 / 1.322 % smallest | met |
 | largest and smallest f0 step at 27 C, tt 1.2 V / ss 1.08 V / ff 1.32 V, schematic core (project's row) | at most 1.5 %, at least 0 | 1.321 / 1.338 / 1.323 % largest, 1.242 / 1.100 / 1.181 % smallest | met |
-| dynamic range at tt, tones at 199 and 201 MHz | at least 40 dB | 42.97 dB (noise 445.4 uV, 62.71 mV per tone) | met |
+| dynamic range at tt, tones at 199 and 201 MHz | at least 40 dB | 42.97 dB (noise 445.4 uV rms over the -3 dB band, 62.71 mV rms per tone), from tones fitted 0.1 to 0.6 us after they start, before the gate network of MNF has settled; in steady two-tone operation IM3 is higher and the dynamic range lower | met |
 | model f0 error over the f0 codes, tt / ss / ff | at most 3 % | 0.032 / 0.064 / 0.035 % | met |
 | f0 drift 0 to 70 C (stretch) | at most 12 % | -1.73 to 0.79 % | met |
 
