@@ -55,7 +55,7 @@ same pins.
 Results
 -------
 
-From ``.ci/run`` on a clean clone of commit 5925cd3, with the core extracted
+From ``.ci/run`` on a clean clone of commit 13fe5cb, with the core extracted
 from its layout and the other blocks as schematics, but the two step rows at
 1.32 V and -40 C and at 27 C, which take the core's schematic; every figure
 is from the transistors but the model's error, which compares the compiled
@@ -121,9 +121,18 @@ the Q code range does not yet cover the spread of the extracted core there.
      - at most 1.5 %, at least 0
      - 1.321 / 1.338 / 1.323 %, smallest 1.100 %
      - met
-   * - model f0 error over the f0 codes
+   * - model f0 error over the f0 codes, tt / ss / ff
      - at most 3 %
-     - 0.032 / 0.064 / 0.035 %
+     - 0.070 / 0.110 / 0.101 %
+     - met
+   * - model f0 error at 1.32 V and -40 C and at 1.08 V and 85 C,
+       tt / ss / ff (project's rows)
+     - at most 3 %
+     - 0.186 / 0.196 / 0.121 % and 0.192 / 0.118 / 0.135 %
+     - met
+   * - model f0 error at 27 C, ss 1.08 V / ff 1.32 V (project's row)
+     - at most 3 %
+     - 0.192 / 0.169 %
      - met
    * - dynamic range at tt, tones at 199 and 201 MHz
      - at least 40 dB

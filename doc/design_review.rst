@@ -19,7 +19,7 @@ extracted from its layout and the other blocks as schematics, unless a row
 says otherwise; the runs are named in the README and in the review sweep
 below. Each row quotes the run that covered it when it was closed; the
 present figures of every row of the specification are those of the README
-(CI of 5925cd3).
+(CI of 13fe5cb).
 
 Findings
 --------
@@ -594,12 +594,12 @@ Findings
      - Rows f0_step_cold_high and f0_step_27, met at 1.470 % at most (CI of
        5925cd3); make steps.
    * - R61
-     - The model's f0 missed the transistors by up to 22 % away from the
-       corner where each set was fitted.
+     - The model's f0 missed the transistors by up to 22 % away from its
+       fitting corner.
      - serious
-     - Temperature and supply terms of ln f0, fitted over 27 points.
-     - Rows model_f0_cold_high, model_f0_hot_low and model_f0_27; make
-       model-fit.
+     - ln f0 terms in temperature and supply, fitted at 27 points.
+     - Rows model_f0_cold_high, _hot_low and _27, 0.196 % at most (CI of
+       13fe5cb).
 
 Schematic and extraction
 ------------------------

@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 5925cd3 with HOME empty (8 cores, idle machine), with the core extracted from its layout and the other blocks as schematics, but the step rows at 1.32 V and -40 C and at 27 C, which take the core's schematic as the specification asks. Every row of the specification is met at tt, ss and ff, with 8 mismatch dies at tt, and both planted circuit faults are caught, so `signoff/pistune.toml` ends SIGNOFF PASS. At ss one of 8 mismatch dies runs out of Q codes (Q 6.33 at f0 code 59 and Q code 31, `make records` on ef33137, before the present taper of the f0 string), so the Q code range does not yet cover the spread of the extracted core there; it stands in the q_code_range_ss row of `signoff/pending`. The project's own review_sweep row there, which no check reads, lists the plan budgets still missed. The stretch rows, which gate nothing, are met. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
+From `.ci/run` on a clean clone of commit 13fe5cb with HOME empty (8 cores, idle machine), with the core extracted from its layout and the other blocks as schematics, but the step rows at 1.32 V and -40 C and at 27 C, which take the core's schematic as the specification asks. Every row of the specification is met at tt, ss and ff, with 8 mismatch dies at tt, and both planted circuit faults are caught, so `signoff/pistune.toml` ends SIGNOFF PASS. At ss one of 8 mismatch dies runs out of Q codes (Q 6.33 at f0 code 59 and Q code 31, `make records` on ef33137, before the present taper of the f0 string), so the Q code range does not yet cover the spread of the extracted core there; it stands in the q_code_range_ss row of `signoff/pending`. The project's own review_sweep row there, which no check reads, lists the plan budgets still missed. The stretch rows, which gate nothing, are met. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
@@ -42,7 +42,9 @@ From `.ci/run` on a clean clone of commit 5925cd3 with HOME empty (8 cores, idle
 | largest and smallest f0 step at 1.32 V and -40 C, tt / ss / ff, schematic core (project's row) | at most 1.5 %, at least 0 | 1.439 / 1.450 / 1.470 % largest, 1.372 / 1.352 / 1.322 % smallest | met |
 | largest and smallest f0 step at 27 C, tt 1.2 V / ss 1.08 V / ff 1.32 V, schematic core (project's row) | at most 1.5 %, at least 0 | 1.321 / 1.338 / 1.323 % largest, 1.242 / 1.100 / 1.181 % smallest | met |
 | dynamic range at tt, tones at 199 and 201 MHz | at least 40 dB | 42.97 dB (noise 445.4 uV rms over the -3 dB band, 62.71 mV rms per tone), from tones fitted 0.1 to 0.6 us after they start, before the gate network of MNF has settled; in steady two-tone operation IM3 is higher and the dynamic range lower | met |
-| model f0 error over the f0 codes, tt / ss / ff | at most 3 % | 0.032 / 0.064 / 0.035 % | met |
+| model f0 error over the f0 codes, tt / ss / ff at their own supplies and temperatures | at most 3 % | 0.070 / 0.110 / 0.101 % | met |
+| model f0 error at 1.32 V and -40 C and at 1.08 V and 85 C, tt / ss / ff (project's rows) | at most 3 % | 0.186 / 0.196 / 0.121 % and 0.192 / 0.118 / 0.135 % | met |
+| model f0 error at 27 C, ss 1.08 V / ff 1.32 V (project's row) | at most 3 % | 0.192 / 0.169 % | met |
 | f0 drift 0 to 70 C (stretch) | at most 12 % | -1.73 to 0.79 % | met |
 
 The dynamic range comes from the feedback NMOS's bootstrapped gate together with the cross pair's tails at 0.45 of their former resistance, whose compression balances what that NMOS leaves. The IM3 split by device role (`make split` on ef33137, datasheet) gives Rf alone -30.3 dBc, INV1 and INV2 -38.7 dBc and INV3 and INV4 with their tails -36.3 dBc at 55.1 mV rms per tone, against -42.1 dBc for the whole filter, so the figure rests on that balance at tt. It was 29.44 dB before (CI of 30e99cc); the three attempts that led to it are in `doc/failures.rst` (Second revision for dynamic range). The core now settles in up to 7.4 us after the supply ramp, because the gates reach their DAC voltage through 300 kohm, and input kicks of up to 1 V die away at ss -40 C, ss 0 C and ff -40 C with the 27 C codes (`make kick`). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 125 um core and catches the planted layout fault, and its trim bench meets the f0 row on the extracted core alone, with the other blocks' schematics around it.
@@ -75,6 +77,8 @@ On commit 400a7ec (the revised output buffer, clean clone, HOME empty, idle mach
 On commit 8e56097 (MNF's bootstrapped gates, clean clone, HOME empty, idle machine) the whole `.ci/run` took 38.7 minutes, over the aim of 30, and the spec stage's benches 158.2 CPU minutes by the same count: startup 77.6, model 16.6, drift 16.2, tones 15.1, trim 10.3, dr 9.5, rail 9.0, biquad trim 2.1 and power 1.9 (the faults' runs, in copies of the project, are not counted). The start-up runs set it: each now records 9 us, since the core settles in up to 7.4 us, and they run last, from about 8 minutes in, the longest at ss and 70 C taking 16.1 minutes because its 7.4 us left less than the 2 us hold inside the first record and it ran a second one of 10.5 us. The spec stage took 28.1 minutes and the faults 9.5. The start-up bench's first record is now 10 us, which saves that second record; the CI of 5925cd3 below includes it.
 
 On commit 5925cd3 (the f0 string's worst-case taper and the steps bench, clean clone, HOME empty, idle machine) the whole `.ci/run` took 33.6 minutes, 26.0 in the spec stage and 6.4 in the faults, and the spec stage's benches 187.8 CPU minutes by the same count: startup 92.1, model 18.2, drift 16.8, tones 16.1, steps 11.8 (six runs on the schematic core), dr 11.0, rail 10.9, trim 8.6 and power 2.3. The overrun stands in the ci_time row of `signoff/pending`.
+
+On commit 13fe5cb (the model's cards with temperature and supply terms and the model rows away from the locked corners, clean clone, HOME empty, idle machine) the whole `.ci/run` took 41.4 minutes, 33.7 in the spec stage and 6.1 in the faults, and the spec stage's benches 254.6 CPU minutes by the same count: startup 110.4, model 57.1 (eleven runs, each a trim and the 64 f0 codes on the extracted core, 3.3 to 6.9 minutes), drift 19.6, tones 16.4, rail 13.8, dr 12.5, steps 11.9, trim 11.1 and power 1.6. The model bench no longer sweeps the Q codes, which moved to the q_codes bench outside CI.
 
 ## Use
 
