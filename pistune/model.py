@@ -108,8 +108,8 @@ def read_library(path=LIBRARY):
     text = re.sub(r"\n\+", " ", text)
     sets = {}
     section = None
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split("*", 1)[0].split()
+    for line in text.splitlines():
+        words = [] if line.lstrip().startswith("*") else line.split()
         if not words:
             continue
         keyword = words[0].lower()
@@ -119,13 +119,16 @@ def read_library(path=LIBRARY):
             section = None
         elif keyword == ".model" and section is not None:
             if len(words) < 3 or words[1] != CARD or words[2] != "pistune_bq":
-                raise FitError(f"{path}:{number}: expected .model {CARD} pistune_bq")
+                raise FitError(f"{path}, section {section}: expected .model {CARD} pistune_bq")
             pairs = [word.split("=", 1) for word in words[3:]]
             if any(len(pair) != 2 for pair in pairs):
-                raise FitError(f"{path}:{number}: a parameter is not name=value")
+                raise FitError(f"{path}, section {section}: a parameter is not name=value")
+            unknown = sorted({name for name, _ in pairs} - set(Coefficients.names()))
+            if unknown:
+                raise FitError(f"{path}, section {section}: the model has no parameter {unknown[0]}")
             sets[section] = Coefficients.from_parameters(dict(pairs))
         else:
-            raise FitError(f"{path}:{number}: unexpected line: {line.strip()}")
+            raise FitError(f"{path}: unexpected line: {line.strip()}")
     if not sets:
         raise FitError(f"{path} holds no model card")
     return sets

@@ -141,7 +141,7 @@ def test_a_written_library_reads_back(tmp_path):
     assert cards["ff"].gain == 15.0
 
 
-@pytest.mark.parametrize("garble", ["unknown", "missing", "model", "empty", "pair"])
+@pytest.mark.parametrize("garble", ["unknown", "missing", "model", "empty", "pair", "name"])
 def test_a_garbled_library_fails(tmp_path, garble):
     path = tmp_path / "cards.lib"
     model.write_library(path, {"tt": KNOWN}, ["cards"])
@@ -154,8 +154,10 @@ def test_a_garbled_library_fails(tmp_path, garble):
         text = text.replace("pistune_bq\n", "other_bq\n")
     elif garble == "empty":
         text = "* no cards\n"
-    else:
+    elif garble == "pair":
         text = text.replace("+ gain=22", "+ gain 22")
+    else:
+        text = text.replace("+ gain=22", "+ gain=22\n+ f0_t9=0.1")
     path.write_text(text)
     with pytest.raises(model.FitError):
         model.read_library(path)
