@@ -7,20 +7,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pistune import bench, measure, model, response
-from pistune.model_tester import compile_model, model_responses
+from pistune import bench, measure, model
+from pistune.model_tester import model_f0
 from pistune.tester import FCODE_BITS
-
-# one log sweep for every code of the model at once, 0.02 % apart
-MODEL_SWEEP = (40e6, 1e9, 12000)
-
-
-def model_f0(folder, coefficients, qcode, vdd, temp):
-    """Peak frequency of the compiled model at every f0 code and the trimmed Q code."""
-    osdi = compile_model(folder)
-    codes = [(code, qcode) for code in range(2 ** FCODE_BITS)]
-    freqs, responses = model_responses(folder, osdi, coefficients, codes, MODEL_SWEEP, vdd=vdd, temp=temp)
-    return np.array([response.peak(freqs, h)[0] for h in responses])
 
 
 def run():
@@ -40,8 +29,8 @@ def run():
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    simulated = model_f0(folder, coefficients, result.qcode, vdd, temp)
     fcodes = np.arange(2 ** FCODE_BITS)
+    simulated = model_f0(folder, coefficients, [(code, result.qcode) for code in fcodes], vdd, temp)
     (folder / "coefficients.json").write_text(json.dumps(
         {"process": process, "vdd": vdd, "temp": temp, "fcode": result.fcode, "qcode": result.qcode,
          **coefficients.parameters()}, indent=1) + "\n")

@@ -1,10 +1,16 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
+from pistune import response
+
 from pistune.tester import (FCODE_BITS, LOAD_FARADS, LOAD_OHMS, QCODE_BITS, ROOT, VREF,
                             SimulationError, Tester, _bits)
 
 SOURCE = ROOT / "model" / "pistune_bq.va"
+# one log sweep for every code of the model at once, 0.02 % apart
+PEAK_SWEEP = (40e6, 1e9, 12000)
 
 
 def compile_model(folder):
@@ -66,3 +72,11 @@ def model_responses(folder, osdi, coefficients, codes, sweep, name="model_sweep"
     runner.run(name, "\n".join(lines), "\n".join(control))
     data = runner.table(f"{name}.txt", 3 * len(codes))
     return data[:, 0], (data[:, 1::3] + 1j * data[:, 2::3]).T
+
+
+def model_f0(folder, coefficients, codes, vdd=1.2, temp=27.0):
+    """Peak frequency of the compiled model at each (fcode, qcode) pair of codes, at the supply vdd
+    and temperature temp."""
+    osdi = compile_model(folder)
+    freqs, responses = model_responses(folder, osdi, coefficients, codes, PEAK_SWEEP, vdd=vdd, temp=temp)
+    return np.array([response.peak(freqs, h)[0] for h in responses])

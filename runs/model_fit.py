@@ -13,13 +13,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pistune import model, response
-from pistune.model_tester import compile_model, model_responses
+from pistune import model
+from pistune.model_tester import model_f0
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID_CONFIG = ROOT / "runs" / "steps.toml"
 PROCESSES = ("tt", "ss", "ff")
-SWEEP = (40e6, 1e9, 12000)
 FIGURE = re.compile(r"^q_code = (\S+)$", re.M)
 
 
@@ -72,10 +71,7 @@ def main(grid_source, q_source, library, table, run):
     rows = []
     for process, vdd, temp, qcode, fcodes, f0 in points:
         folder = grid_source / "model_fit" / f"{process}_{vdd:g}_{temp:g}"
-        osdi = compile_model(folder)
-        freqs, responses = model_responses(folder, osdi, cards[process], [(int(code), qcode) for code in fcodes],
-                                           SWEEP, vdd=vdd, temp=temp)
-        simulated = np.array([response.peak(freqs, h)[0] for h in responses])
+        simulated = model_f0(folder, cards[process], [(int(code), qcode) for code in fcodes], vdd, temp)
         errors = simulated / f0 - 1
         worst = int(np.argmax(np.abs(errors)))
         rows.append((process, vdd, temp, qcode, 100 * errors[worst], int(fcodes[worst])))
