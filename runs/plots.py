@@ -68,26 +68,28 @@ def steps(source, target, run):
     save(figure, target, "steps.png", run)
 
 
-def nearest_level(folder, settle, window):
-    """The dr bench's two-tone record whose IM3 lies nearest -40 dBc, and its input in uV."""
+def nearest_level(folder, window):
+    """The dr bench's two-tone record whose IM3 over its last window lies nearest -40 dBc, its input
+    in uV and the window's start."""
     records = sorted(folder.glob("tones_*uv.txt"))
     if not records:
         sys.exit(f"plots: no two-tone records in {folder}")
     best = None
     for path in records:
         data = table(path)
+        settle = data[-1, 0] - window
         low, high, below, above = measure.tone_amplitudes(data[:, 0], data[:, 1], (199e6, 201e6, 197e6, 203e6),
                                                           settle, settle + window)
         distance = abs(20 * np.log10(max(below, above) / min(low, high)) + 40)
         if best is None or distance < best[0]:
-            best = (distance, data, int(path.stem.split("_")[1].removesuffix("uv")))
-    return best[1], best[2]
+            best = (distance, data, int(path.stem.split("_")[1].removesuffix("uv")), settle)
+    return best[1:]
 
 
-def spectrum(source, target, run, settle=100e-9, window=500e-9):
-    # the record spans one period of the 2 MHz spacing, so the lines are fitted at the odd MHz
-    # where the tones and their products fall rather than read from FFT bins between them
-    data, microvolts = nearest_level(source / "spec" / "dr" / "tt" / "tester", settle, window)
+def spectrum(source, target, run, window=1e-6):
+    # the window is the record's last microsecond, as the dr bench fits it, so the lines are fitted
+    # at the odd MHz where the tones and their products fall rather than read from FFT bins
+    data, microvolts, settle = nearest_level(source / "spec" / "dr" / "tt" / "tester", window)
     lines = np.arange(189e6, 212e6, 2e6)
     amplitudes = np.array(measure.tone_amplitudes(data[:, 0], data[:, 1], lines, settle, settle + window))
     level = 20 * np.log10(np.maximum(amplitudes / np.sqrt(2), 1e-12))
