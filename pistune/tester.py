@@ -205,9 +205,10 @@ class Tester:
         self.runs += 1
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* pistune {name}\n{body}\n.control\n{control}\n.endc\n.end\n")
+        # an hour: a two-tone record of 3 us in the dr bench took 25 minutes beside the other benches
         try:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
-                                    capture_output=True, text=True, timeout=1800)
+                                    capture_output=True, text=True, timeout=3600)
         except subprocess.TimeoutExpired as error:
             raise SimulationError(f"{deck} timed out") from error
         output = result.stdout + result.stderr
