@@ -19,7 +19,7 @@ SIZES = {
     "rtn": dict(w=8.9, l=0.8),
     "cd": dict(w=26.0, l=26.0),
     "co": dict(w=11.0, l=11.0),
-    "cg": dict(w=26.0, l=26.0),
+    "cg": dict(w=32.0, l=32.0),
     "cx": dict(w=10.0, l=10.0),
 }
 MIM_SPLIT = 2     # each capacitor as split x split parallel units
@@ -312,14 +312,13 @@ def plate_down(cell, x, y):
 
 # gate network of mnf, over the bands
 # cx lands on the neutralization stub, which already carries the other output. The bottom plates
-# of cx and cg are one metal5 sheet with the gate bar's via and the near end of rg; cg's right edge
-# stays on that via's column whatever its size.
+# of cx and cg are one metal5 sheet with the gate bar's via and the near end of rg.
 gate_cap, cross_cap = SIZES["cg"], SIZES["cx"]
 CX_X, CX_Y = OTHER_STUB - cross_cap["w"] / 2, 0.6
-CG_X, CG_Y = 46.9 - gate_cap["w"], 14.0
+CG_X, CG_Y = 14.9, 14.0
 pcell(half, "cmim", {"w": fmt(cross_cap["w"]), "l": fmt(cross_cap["l"])}, pya.DCplxTrans(CX_X, CX_Y))
 pcell(half, "cmim", {"w": fmt(gate_cap["w"]), "l": fmt(gate_cap["l"])}, pya.DCplxTrans(CG_X, CG_Y))
-box(half, METAL[5], OTHER_STUB + 1.0, CX_Y + cross_cap["l"], OTHER_STUB + cross_cap["w"] / 2, CG_Y)
+box(half, METAL[5], CG_X - 0.6, CX_Y + cross_cap["l"], OTHER_STUB - 1.5, CG_Y)
 stack(half, 47.5, gate_y, 1, 5)
 
 # top plates down to metal3

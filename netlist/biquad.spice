@@ -32,17 +32,14 @@ xmnfn outn gfn xn vss sg13_lv_nmos w=12u l=1u ng=3
 * bootstrapped mnf gates
 * A triode nmos at a fixed gate is modulated by the mean of its own terminals, which carries the signal
 * and the even-order common mode near 2 and 400 MHz. Each gate takes vcn at dc through 300 kohm and
-* follows about 0.77 of its own output and 0.08 of the other through the mim pair, which holds much of
+* follows about 0.8 of its own output and 0.1 of the other through the mim pair, which holds much of
 * its overdrive against that mean; the small capacitor sets the gate's differential gain. 300 kohm with
-* 1.3 pF puts the corner near 0.4 MHz, below the 2 MHz tone spacing. The gates draw no dc current,
+* 1.9 pF puts the corner near 0.3 MHz, below the 2 MHz tone spacing. The gates draw no dc current,
 * and at the operating point mnf has no vds, so they move no small-signal conductance.
-* 26 um square: in steady two-tone operation the gate is back at vcn while the outputs' mean has moved,
-* and there a gate that follows its own output at 0.77 rather than 0.84 gives about 1.5 dB more
-* dynamic range and needs a lower q code at ss
 xrgp vcn gfp vss rppd w=0.5u l=577u
 xrgn vcn gfn vss rppd w=0.5u l=577u
-xcgp outp gfp cap_cmim w=26u l=26u
-xcgn outn gfn cap_cmim w=26u l=26u
+xcgp outp gfp cap_cmim w=32u l=32u
+xcgn outn gfn cap_cmim w=32u l=32u
 xcxp outn gfp cap_cmim w=10u l=10u
 xcxn outp gfn cap_cmim w=10u l=10u
 xmpfp outp vcp xp vc sg13_lv_pmos w=2u l=2u
@@ -82,8 +79,8 @@ xm6n outn outn vss vss sg13_lv_nmos w=17.5u l=1u ng=4
 xm6p outn outn vq vq sg13_lv_pmos w=56u l=1u ng=16
 
 * output capacitors
-* 0.19 pF of mim beside about 3 pF of device and wiring capacitance and what the mnf gate coupling
-* adds; a larger co left the extracted core short of q codes at ss
+* 0.19 pF of mim beside about 3 pF of device and wiring capacitance and about 0.6 pF that the mnf
+* gate coupling adds; a larger co left the extracted core short of q codes at ss
 xcop outp vss cap_cmim w=11u l=11u
 xcon outn vss cap_cmim w=11u l=11u
 
