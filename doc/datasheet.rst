@@ -62,7 +62,9 @@ is from the transistors but the model's error, which compares the compiled
 Verilog-A model with them. Each row holds at every corner named, tt at 1.2 V
 and 27 C, ss at 1.08 V and -40 C, ff at 1.32 V and 85 C, with trims at 27 C
 at the corner's supply. Every row of the specification is met at tt, ss and
-ff, with 8 mismatch dies at tt, and so are the stretch rows. At ss one of 8
+ff, with 8 mismatch dies at tt, and so are the stretch rows, but the dynamic
+range: read in steady two-tone operation (commit e6236dd, row below), it is
+39.89 dB against 40, and its rows stand in ``signoff/pending``. At ss one of 8
 mismatch dies runs out of Q codes (Q 6.33 at f0 code 59 and Q code 31,
 ``make records`` on ef33137, before the present taper of the f0 string), so
 the Q code range does not yet cover the spread of the extracted core there.
@@ -134,13 +136,16 @@ the Q code range does not yet cover the spread of the extracted core there.
      - at most 3 %
      - 0.192 / 0.169 %
      - met
-   * - dynamic range at tt, tones at 199 and 201 MHz
+   * - dynamic range at tt, tones at 199 and 201 MHz, in steady two-tone
+       operation (also the project's row dr_steady)
      - at least 40 dB
-     - 42.97 dB (noise 445.4 uV rms over the -3 dB band, 62.71 mV rms
-       per tone at -40 dBc), from tones fitted 0.1 to 0.6 us after they
-       start, before the gate network of MNF has settled; in steady two-tone
-       operation IM3 is higher and the dynamic range lower
-     - met
+     - 39.89 dB (noise 445.4 uV rms over the -3 dB band, 44.00 mV rms per
+       tone at -40 dBc) at f0 code 27 and Q code 14 (Q 10.60), with MNF's
+       gates preset to their steady voltage and the tones fitted over the
+       record's last microsecond (dr bench with one probe and records to
+       2 us on cdc0773's core); IM3 moved 0.008 dB over the last 0.5 us,
+       against at most 0.1 in the project's row dr_settled
+     - unmet, in ``signoff/pending`` after three attempts
    * - power at tt
      - at most 7.5 mW
      - 4.50 mW
@@ -184,10 +189,11 @@ moves by less than 2 % (review sweep).
 
 IM3 by device role (``make split``, bench ``im3_split`` at tt). Two tones of
 3.916 mV at 199 and 201 MHz give 55.12 mV rms per tone at the output and
-IM3 of -42.12 dBc at 197 MHz (-44.32 dBc at 203 MHz). As in the dr bench,
-the tones are fitted 0.1 to 0.6 us after they start, before the gate network
-of MNF (300 kohm and its MIM capacitors) has returned the gates' mean to
-V_CN, and IM3 keeps rising after that window. Each group of devices
+IM3 of -42.12 dBc at 197 MHz (-44.32 dBc at 203 MHz). Unlike the dr bench,
+which fits the tones in steady operation, the split fits them 0.1 to 0.6 us
+after they start, before the gate network of MNF (300 kohm and its MIM
+capacitors) has returned the gates' mean to V_CN, and IM3 keeps rising after
+that window. Each group of devices
 is replayed alone with the core's pins of that run, and its nonlinear
 current is taken to the output through the filter's transimpedance. The
 magnitude is the group's product alone, the phase is its angle against the

@@ -600,6 +600,13 @@ Findings
      - ln f0 terms in temperature and supply, fitted at 27 points.
      - Rows model_f0_cold_high, _hot_low and _27, 0.196 % at most (CI of
        13fe5cb).
+   * - R62
+     - The dr bench fitted the tones before MNF's gates settled; steady, the
+       dynamic range is 39.94 dB.
+     - minor
+     - Records start at the gates' steady voltage; three circuit attempts
+       left out.
+     - Rows dr_steady, dr_settled; 39.89 dB, in signoff/pending.
 
 Schematic and extraction
 ------------------------

@@ -741,6 +741,83 @@ Dynamic range of 30 dB, closed
    overdrive, since the bootstrapped gate takes the common mode out of
    MNF's overdrive.
 
+Dynamic range in steady two-tone operation
+------------------------------------------
+
+The dr bench read 42.97 dB at tt (CI of 13fe5cb) from tones fitted 0.1 to
+0.6 us after they start. In steady two-tone operation the same die gives
+39.94 dB, under the 40 dB of the specification (issue 32: tones for 8.5 us,
+fitted over the last 2 us). The figures below are from scratch runs of the
+macro at tt with the core extracted from its layout, on cdc0773 and on
+trees of it that were not kept, at the tt trim's codes 27 and 14 unless
+others are named.
+
+The dr bench fitted the tones before MNF's gates had settled
+   When the tones start, each output's mean falls about 1.1 mV within tens
+   of nanoseconds, and each MNF gate follows it through its MIM pair (0.84
+   of its own output and 0.06 of the other). The gates then return to V_CN
+   through 300 kohm, and V_CN dips about 0.5 mV through the f0 DAC's tap
+   tree while they do, so the slowest mode has a time constant near 1.1 us.
+   The tone gain drifts about 1.5 % with it, and the drift leaks into the
+   IM3 lines 2 MHz away. With 2.9 mV in, IM3 over successive 2 MHz periods
+   from the tones' start read -45.91, -43.33, -42.01, -41.23, -40.73,
+   -40.42, -40.22 and -40.09 dBc (3.6 to 4.1 us), toward -39.90. Fix: each
+   record starts with MNF's gates preset (``.ic``) to the voltage from
+   which the outputs' fall takes them to V_CN, where they sit in steady
+   operation, from two probes of 0.6 us at the first level, and the tones
+   are fitted over the record's last microsecond, 2 to 3 us after they
+   start, the common period of the two tones, over which every product of
+   them is orthogonal to the others. With the preset the same die gave
+   -39.87 to -39.85 dBc over 0.5 to 2.5 us. The bench, with one probe and records to 2 us, read
+   39.89 dB on the present design (445.4 uV, 44.00 mV rms per tone at
+   codes 27 and 14). Rows dr_steady and dr_settled (IM3's change over the
+   last 0.5 us, at most 0.1 dB) are the project's own.
+
+A preset from each output's own fall was off by 15 %
+   The outputs fall unequally in their first 0.5 us (1.34 and 0.92 mV),
+   since the gates' own early offsets move MNF's rectified current, and
+   settle equal (1.08 mV each, 3.8 mV in, on the core of attempt 3). Gates preset from each output's own fall started 0.19 and
+   0.10 mV from V_CN, and IM3 over windows 0.25 us apart swung 0.5 dB for a
+   microsecond. Fix: the preset takes the mean fall of the two outputs.
+
+Records of 2 us were not yet steady on the core of attempt 3
+   There the gates still started 0.06 mV below V_CN after the preset, and
+   IM3 settled with a time constant near 1.1 us:
+   at 2.8 mV in, windows ending at 2, 3 and 4 us read -41.30, -41.18 and
+   -41.14 dBc, against -41.13 at 6 us without a preset. Fix: records of
+   3 us, IM3 fitted from 2 to 3 us; its change from 1.5 to 2.5 us was
+   0.04 dB. In CI of 97f8474, beside the other benches, the first record
+   took 25 minutes and signoff stopped the bench at 30 minutes. Fix: the
+   bench may run 90 minutes and one ngspice run an hour.
+
+Three attempts, each left out
+   On the exploration bench with steady records (the core alone, schematic,
+   tt, Q = 10), the dynamic range read 36.41 dB for the present core; the own
+   gate MIM at 22, 24, 26, 28, 30 and 40 um square gave 36.66, 38.00, 38.89,
+   38.45, 37.38 and 33.97 dB, the cross MIM at 0, 12, 14 and 18 um 28.91,
+   40.68, 40.27 and 37.78 dB, and the tails at 0.25 to 0.70 of their first
+   resistance 34.79 to 36.21 dB. In steady operation, where the gates are
+   back at V_CN while the outputs' mean has fallen, a gate that follows its
+   own output less does better. Each attempt was then run on the extracted
+   core, its MIM sizes changed in the extracted netlist for the first two.
+
+   1. Cross MIM at 12 um square: 410.8 uV of noise at tt (codes 29 and 15,
+      Q 9.77), but the ss trim needed Q code 31 (f0 code 56, Q 10.15), the
+      end of the Q DAC, which would widen the miss of q_code_range_ss.
+   2. Own MIM at 28 um with the cross MIM at 11 um: the slow mismatch die of
+      q_code_range_ss (the sixth draw at ss) reached only Q 6.16 at codes 60
+      and 31, against 6.60 at 59 and 31 for the present core.
+   3. Own MIM at 26 um, drawn (97f8474): the gate follows 0.77 of its own
+      output and 0.08 of the other, the trims land at codes 26 and 12 at tt
+      (Q 10.30), 52 and 19 at ss and 8 and 6 at ff, the slow die reaches
+      Q 7.83, and the dr bench with records to 2 us read 40.42 dB. But in
+      CI of 97f8474 the stretch row q_m40_85 read Q 32.38 at ff and -40 C
+      with the 27 C codes, against at most 30 and 24.29 before, and the
+      issue asks that every row hold where it held.
+
+   The core stays as on cdc0773, and the rows dr and dr_steady stand in
+   ``signoff/pending`` at 39.89 dB.
+
 Open failures
 -------------
 

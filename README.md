@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 13fe5cb with HOME empty (8 cores, idle machine), with the core extracted from its layout and the other blocks as schematics, but the step rows at 1.32 V and -40 C and at 27 C, which take the core's schematic as the specification asks. Every row of the specification is met at tt, ss and ff, with 8 mismatch dies at tt, and both planted circuit faults are caught, so `signoff/pistune.toml` ends SIGNOFF PASS. At ss one of 8 mismatch dies runs out of Q codes (Q 6.33 at f0 code 59 and Q code 31, `make records` on ef33137, before the present taper of the f0 string), so the Q code range does not yet cover the spread of the extracted core there; it stands in the q_code_range_ss row of `signoff/pending`. The project's own review_sweep row there, which no check reads, lists the plan budgets still missed. The stretch rows, which gate nothing, are met. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
+From `.ci/run` on a clean clone of commit 13fe5cb with HOME empty (8 cores, idle machine), with the core extracted from its layout and the other blocks as schematics, but the step rows at 1.32 V and -40 C and at 27 C, which take the core's schematic as the specification asks. Every row of the specification is met at tt, ss and ff, with 8 mismatch dies at tt, and both planted circuit faults are caught, but the dynamic range: the dr bench now reads it in steady two-tone operation (commit e6236dd), where it is 39.89 dB against 40, so its rows dr and dr_steady stand in `signoff/pending` and `signoff/pistune.toml` ends SIGNOFF OPEN, not SIGNOFF PASS; the dynamic range row below gives its run. Only SIGNOFF PASS is signed off. At ss one of 8 mismatch dies runs out of Q codes (Q 6.33 at f0 code 59 and Q code 31, `make records` on ef33137, before the present taper of the f0 string), so the Q code range does not yet cover the spread of the extracted core there; it stands in the q_code_range_ss row of `signoff/pending`. The project's own review_sweep row there, which no check reads, lists the plan budgets still missed. The stretch rows, which gate nothing, are met. `signoff/biquad.toml`, the drawn core's own configuration, ends SIGNOFF PASS: its f0 row is judged on the extracted core, with the other blocks' schematics around it. The datasheet (`doc/datasheet.rst`) has the same figures with their plots.
 
 | Row | Limit | Figures | Status |
 |---|---|---|---|
@@ -41,13 +41,13 @@ From `.ci/run` on a clean clone of commit 13fe5cb with HOME empty (8 cores, idle
 | largest and smallest f0 step, tt / ss / ff at their own temperatures | at most 1.5 %, at least 0 | 1.291 / 1.427 / 1.206 % largest, 1.209 / 1.137 / 1.099 % smallest | met |
 | largest and smallest f0 step at 1.32 V and -40 C, tt / ss / ff, schematic core (project's row) | at most 1.5 %, at least 0 | 1.439 / 1.450 / 1.470 % largest, 1.372 / 1.352 / 1.322 % smallest | met |
 | largest and smallest f0 step at 27 C, tt 1.2 V / ss 1.08 V / ff 1.32 V, schematic core (project's row) | at most 1.5 %, at least 0 | 1.321 / 1.338 / 1.323 % largest, 1.242 / 1.100 / 1.181 % smallest | met |
-| dynamic range at tt, tones at 199 and 201 MHz | at least 40 dB | 42.97 dB (noise 445.4 uV rms over the -3 dB band, 62.71 mV rms per tone), from tones fitted 0.1 to 0.6 us after they start, before the gate network of MNF has settled; in steady two-tone operation IM3 is higher and the dynamic range lower | met |
+| dynamic range at tt, tones at 199 and 201 MHz, in steady two-tone operation (also the project's row dr_steady) | at least 40 dB | 39.89 dB: 445.4 uV rms of noise over the -3 dB band, 44.00 mV rms per tone at -40 dBc, at f0 code 27 and Q code 14 (Q 10.60), with MNF's gates preset to their steady voltage and the tones fitted over the record's last microsecond (dr bench with one probe and records to 2 us on cdc0773's core; IM3 moved 0.008 dB over the last 0.5 us, the project's row dr_settled asks at most 0.1) | unmet, in `signoff/pending` after three attempts |
 | model f0 error over the f0 codes, tt / ss / ff at their own supplies and temperatures | at most 3 % | 0.070 / 0.110 / 0.101 % | met |
 | model f0 error at 1.32 V and -40 C and at 1.08 V and 85 C, tt / ss / ff (project's rows) | at most 3 % | 0.186 / 0.196 / 0.121 % and 0.192 / 0.118 / 0.135 % | met |
 | model f0 error at 27 C, ss 1.08 V / ff 1.32 V (project's row) | at most 3 % | 0.192 / 0.169 % | met |
 | f0 drift 0 to 70 C (stretch) | at most 12 % | -1.73 to 0.79 % | met |
 
-The dynamic range comes from the feedback NMOS's bootstrapped gate together with the cross pair's tails at 0.45 of their former resistance, whose compression balances what that NMOS leaves. The IM3 split by device role (`make split` on ef33137, datasheet) gives Rf alone -30.3 dBc, INV1 and INV2 -38.7 dBc and INV3 and INV4 with their tails -36.3 dBc at 55.1 mV rms per tone, against -42.1 dBc for the whole filter, so the figure rests on that balance at tt. It was 29.44 dB before (CI of 30e99cc); the three attempts that led to it are in `doc/failures.rst` (Second revision for dynamic range). The core now settles in up to 7.4 us after the supply ramp, because the gates reach their DAC voltage through 300 kohm, and input kicks of up to 1 V die away at ss -40 C, ss 0 C and ff -40 C with the 27 C codes (`make kick`). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 125 um core and catches the planted layout fault, and its trim bench meets the f0 row on the extracted core alone, with the other blocks' schematics around it.
+The dynamic range comes from the feedback NMOS's bootstrapped gate together with the cross pair's tails at 0.45 of their former resistance, whose compression balances what that NMOS leaves. In steady two-tone operation it is 39.89 dB, under the 40 dB of the specification: the dr bench starts each record with MNF's gates preset to the voltage from which the tones' fall of the outputs' mean takes them to V_CN, where they sit in steady operation, and fits the tones over the record's last microsecond. Its rows dr and dr_steady stand in `signoff/pending` after three attempts on MNF's gate capacitors, each left out (`doc/failures.rst`, Dynamic range in steady two-tone operation). The IM3 split by device role (`make split` on ef33137, datasheet, with the tones fitted 0.1 to 0.6 us after they start) gives Rf alone -30.3 dBc, INV1 and INV2 -38.7 dBc and INV3 and INV4 with their tails -36.3 dBc at 55.1 mV rms per tone, against -42.1 dBc for the whole filter, so the figure rests on that balance at tt. It was 29.44 dB before (CI of 30e99cc); the three attempts that led to it are in `doc/failures.rst` (Second revision for dynamic range). The core now settles in up to 7.4 us after the supply ramp, because the gates reach their DAC voltage through 300 kohm, and input kicks of up to 1 V die away at ss -40 C, ss 0 C and ff -40 C with the 27 C codes (`make kick`). `signoff run signoff/biquad.toml` passes DRC (0 errors) and LVS of the 110 x 125 um core and catches the planted layout fault, and its trim bench meets the f0 row on the extracted core alone, with the other blocks' schematics around it.
 
 ### CI time
 
